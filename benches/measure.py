@@ -1,0 +1,134 @@
+"""Figures of the whole-circuit testbenches, from the waveforms that the decks write."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CLOCK_PERIOD = 390.625e-9
+CHOP_FREQUENCY = 20e3
+
+# Last four chop periods of a 0.6 ms run, from the middle of the half-period after the
+# fifteenth transition. The first transition opens 73.5 T after the start of the run.
+WINDOW = (1001.5 * CLOCK_PERIOD, 1513.5 * CLOCK_PERIOD)
+
+# Last 0.5 ms of a 0.9 ms glitch run, after rrl_fast has fallen
+GLITCH_WINDOW = (0.4e-3, 0.9e-3)
+GLITCH_TONE = 79e3
+GLITCH_HARMONICS = 3
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, signals):
+    """Time and values of a wrdata file holding `signals` vectors (time, value pairs)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file; did the simulation run?")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 2 * signals:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns where {2 * signals} were expected")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+    if len(rows) < 16:
+        raise MeasureError(f"{path}: only {len(rows)} samples")
+    table = np.array(rows)
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, [table[:, 2 * index + 1] for index in range(signals)]
+
+
+def window(time, values, start, stop):
+    """The samples of each of `values` between start and stop, with their time."""
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"the waveform spans {time[0]:.6g} to {time[-1]:.6g} s, not the window {start:.6g} to {stop:.6g} s")
+    inside = (time >= start) & (time <= stop)
+    return time[inside], [signal[inside] for signal in values]
+
+
+def mean(time, values):
+    return np.trapezoid(values, time) / (time[-1] - time[0])
+
+
+def rms(time, values):
+    return math.sqrt(mean(time, values ** 2))
+
+
+def tone_rms(time, values, frequency):
+    """Rms of the component at `frequency`, over a window of whole periods."""
+    phasor = np.exp(-2j * math.pi * frequency * time)
+    amplitude = 2 * np.trapezoid(values * phasor, time) / (time[-1] - time[0])
+    return abs(amplitude) / math.sqrt(2)
+
+
+def glitch_peak(time, values, tone=GLITCH_TONE, harmonics=GLITCH_HARMONICS):
+    """Peak of the waveform less a least-squares fit of DC and the tone's first harmonics."""
+    columns = [np.ones_like(time)]
+    for order in range(1, harmonics + 1):
+        angle = 2 * math.pi * order * tone * time
+        columns += [np.cos(angle), np.sin(angle)]
+    basis = np.column_stack(columns)
+    weights, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.max(np.abs(values - basis @ weights)))
+
+
+def improvement_db(off, on):
+    if not (off > 0 and on > 0):
+        raise MeasureError(f"glitch peaks must be positive, got off {off} and on {on}")
+    return 20 * math.log10(off / on)
+
+
+# FIGURES OF EACH TESTBENCH
+def buffer(folder):
+    time, (error, supply) = window(*read_columns(folder / "buffer_out.txt", 2), *WINDOW)
+    return {"error_uvrms": rms(time, error) * 1e6, "idd_ua": mean(time, supply) * 1e6}
+
+
+def residual(folder):
+    time, (error,) = window(*read_columns(folder / "residual_error.txt", 1), *WINDOW)
+    return {"offset_uv": abs(mean(time, error)) * 1e6, "ripple_uvrms": tone_rms(time, error, CHOP_FREQUENCY) * 1e6}
+
+
+def glitch(folder):
+    time, (out_off, out_on) = window(*read_columns(folder / "glitch_out.txt", 2), *GLITCH_WINDOW)
+    off = glitch_peak(time, out_off)
+    on = glitch_peak(time, out_on)
+    return {"off_uv": off * 1e6, "on_uv": on * 1e6, "improvement_db": improvement_db(off, on)}
+
+
+def glitch_single(folder):
+    time, (out,) = window(*read_columns(folder / "glitch_out.txt", 1), *GLITCH_WINDOW)
+    return {"glitch_uv": glitch_peak(time, out) * 1e6}
+
+
+BENCHES = {"buffer": buffer, "residual": residual, "glitch": glitch, "glitch_single": glitch_single}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}, in the run folder or with SIGNOFF_DIR set", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

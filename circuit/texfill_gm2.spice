@@ -1,0 +1,95 @@
+.subckt texfill_gm2 vdd vss inp inn vm dump ib bias_en fill
+
+* CONTROL INVERTERS
+XIBEBN beb bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIBEBP beb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIBETN bet beb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIBETP bet beb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIFLBN flb fill vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIFLBP flb fill vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIFLTN flt flb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIFLTP flt flb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* SWITCHED BIAS
+* The 11 x step is made in its own mirror and filtered before it reaches the core, so the
+* shared ib line never sees the switching.
+XMBI ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ib diode
+XMBIDLE bp ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=8 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.1 uA idle share, 1/10 of the diode
+XMBSTEP bstep ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA step, so full is 11 x idle
+XMBSW bp bet bstep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ step switch
+XMPS bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ isolating mirror, 0.1 or 1.1 uA
+XRF bp bpf vss sky130_fd_pr__res_high_po w=1 l=312 $ 100 kOhm at about 320 ohm per square
+XCF bpf vdd sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, tau 400 ns with XRF
+XMPF ibs bpf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA full, 0.09 uA idle into the core
+
+* CORE BIAS
+* From here on the devices are Gm1's, fed by the switched current ibs.
+XMB0 ibs ibs vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Gm1's ib diode
+XMB1 pt ibs vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=8 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as Gm1
+XMPB pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Gm1
+XMB2 pc ibs vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Gm1
+XMPC pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Gm1
+XMPN nc pt vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as Gm1
+XMNC nc nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Gm1
+
+* TAIL AND STEERING
+XMTAIL ps pt vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=2 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ as Gm1
+XMSD nd pc ps ps sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Gm1
+XMSL fl pc ps ps sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as Gm1
+XMSR fr pc ps ps sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as Gm1
+XMND nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNT ns nd vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as Gm1
+
+* PMOS PAIR
+XMPA1 fl inn ps ps sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as Gm1, it sets sigma(Vos2)
+XMPB1 fr inp ps ps sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMPB2 fr inp ps ps sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMPA2 fl inn ps ps sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+* NMOS PAIR
+XMNA1 tl inn ns ns sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as Gm1
+XMNB1 tr inp ns ns sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMNB2 tr inp ns ns sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMNA2 tl inn ns ns sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* TOP MIRROR
+XMTL tl g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Gm1
+XMTR tr g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* CASCODES
+XMCL g pc tl vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as Gm1
+XMCR pr pc tr vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMCNL g nc fl vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as Gm1
+XMCNR pr nc fr vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* BOTTOM SINKS
+XMKL1 fl ibs vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as Gm1
+XMKL2 fl ibs vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMKR1 fr ibs vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMKR2 fr ibs vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* OUTPUT STEERING
+* Opposite to Gm1: vm while fill is high, dump otherwise.
+XSVN pr flt vm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSVP pr flb vm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSDN pr flb dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSDP pr flt dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE LOAD
+* 5 fF estimated wire load on each internal node
+CWg g vss 5f
+CWpr pr vss 5f
+CWtl tl vss 5f
+CWtr tr vss 5f
+CWfl fl vss 5f
+CWfr fr vss 5f
+CWps ps vss 5f
+CWns ns vss 5f
+CWnd nd vss 5f
+CWpt pt vss 5f
+CWpc pc vss 5f
+CWnc nc vss 5f
+CWbp bp vss 5f
+CWbpf bpf vss 5f
+CWibs ibs vss 5f
+.ends
