@@ -1,6 +1,6 @@
 texfill Gm2 alone, full and idle bias, bias step settling
 .include ../circuit/texfill_gm2.spice
-.param bias_level=1
+.param bias_level=0
 
 * SOURCES
 Vdd vdd 0 {vdd}
@@ -16,7 +16,7 @@ Vfill fill 0 {vdd}
 Xgm2 vdd 0 inp inn vm dump ib bias_en fill texfill_gm2
 Vvm vm 0 {vdd-1.0}
 Vdump dump 0 {vdd-1.0}
-Vbias_en bias_en 0 PULSE(0 {vdd} 20u 2n 2n 40u 100u)
+Vbias_en bias_en 0 PULSE({bias_level*vdd} {vdd} 20u 2n 2n 40u 100u)
 
 * ANALYSIS
 .control
@@ -24,6 +24,8 @@ save i(Vvm) i(Vdd) v(xgm2.bpf)
 op
 ac lin 1 1k 1k
 let gm_idle_us = abs(i(Vvm)) * 1e6
+echo "gm_idle_us = $&gm_idle_us"
+set gm_idle = "$&gm_idle_us"
 tran 5n 45u
 meas tran idd_idle avg i(Vdd) from=15u to=19u
 meas tran idd_full avg i(Vdd) from=35u to=39u
@@ -34,15 +36,15 @@ meas tran settle_time when v(xgm2.bpf)=bias_settled fall=1
 let bias_settle_ns = (settle_time - 20u) * 1e9
 let idd_full_ua = -idd_full * 1e6
 let idd_idle_ua = -idd_idle * 1e6
-echo "gm_idle_us = $&gm_idle_us"
 echo "idd_full_ua = $&idd_full_ua"
 echo "idd_idle_ua = $&idd_idle_ua"
 echo "bias_settle_ns = $&bias_settle_ns"
-alter Vbias_en dc={vdd}
+alterparam bias_level=1
+reset
 op
 ac lin 1 1k 1k
 let gm_full_us = abs(i(Vvm)) * 1e6
-let gm_step = gm_full_us / gm_idle_us
+let gm_step = gm_full_us / $gm_idle
 echo "gm_full_us = $&gm_full_us"
 echo "gm_step = $&gm_step"
 .endc

@@ -22,10 +22,9 @@ Cload out 0 10p
 
 * ANALYSIS
 .control
-noise v(out) Vinput dec 20 1k 1meg
+noise v(out) Vinput lin 1 100k 100k
 setplot noise1
-meas noise vn_100k find inoise_spectrum at=100k
-let vn_100k_nv = vn_100k * 1e9
+let vn_100k_nv = inoise_spectrum * 1e9
 echo "vn_100k_nv = $&vn_100k_nv"
 .endc
 .end
