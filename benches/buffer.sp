@@ -15,8 +15,10 @@ Cload out 0 10p
 * ANALYSIS
 .options reltol=1e-5 vntol=10n abstol=1p method=gear
 .control
-save v(inp) v(out) i(Vdd)
+save v(inp) v(out) i(Vdd) v(phi1) v(phi2) v(fill) v(xamp.vm) v(xamp.dump)
 tran 10n 600u 0 90n
+* For the review: vm and dump around the chop transitions (written, not judged).
+wrdata buffer_vm.txt v(xamp.vm) v(xamp.dump) v(phi1) v(phi2) v(fill)
 let error = v(out) - v(inp)
 let supply = -i(Vdd)
 linearize error supply

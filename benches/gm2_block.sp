@@ -20,7 +20,7 @@ Vbias_en bias_en 0 PULSE({bias_level*vdd} {vdd} 20u 2n 2n 40u 100u)
 
 * ANALYSIS
 .control
-save i(Vvm) i(Vdd) v(xgm2.bpf)
+save i(Vvm) i(Vdd) v(xgm2.bpf) v(xgm2.fl)
 op
 ac lin 1 1k 1k
 let gm_idle_us = abs(i(Vvm)) * 1e6
@@ -39,6 +39,16 @@ let idd_idle_ua = -idd_idle * 1e6
 echo "idd_full_ua = $&idd_full_ua"
 echo "idd_idle_ua = $&idd_idle_ua"
 echo "bias_settle_ns = $&bias_settle_ns"
+* The core settles when its bottom folding node has come within 5 % of the step for good:
+* a tail that lags the sinks shows as a dip of this node long after the bias has settled.
+meas tran fl_idle find v(xgm2.fl) at=19.9u
+meas tran fl_full find v(xgm2.fl) at=39u
+let fl_band = 0.05 * abs(fl_full - fl_idle)
+let fl_away = abs(v(xgm2.fl) - fl_full) gt fl_band
+let t_away = time * fl_away * (time gt 20u) * (time lt 39u)
+let t_last = vecmax(t_away)
+let core_settle_ns = (t_last - 20u) * 1e9
+echo "core_settle_ns = $&core_settle_ns"
 alterparam bias_level=1
 reset
 op

@@ -34,6 +34,11 @@ meas ac f_unity when gain_db=0 fall=1
 meas ac phase_unity find phase_deg at=f_unity
 let pm_gm1_deg = 180 + phase_unity
 echo "pm_gm1_deg = $&pm_gm1_deg"
+* A loop gain that rises above 0 dB again past the unity crossing rings or oscillates
+* even with a good margin at the crossing.
+let f_peak_from = 3 * f_unity
+meas ac hf_peak_gm1_db max gain_db from=f_peak_from to=100meg
+echo "hf_peak_gm1_db = $&hf_peak_gm1_db"
 alterparam holding=1
 reset
 ac dec 50 1k 100meg
@@ -44,5 +49,8 @@ meas ac f_unity2 when gain_db=0 fall=1
 meas ac phase_unity2 find phase_deg at=f_unity2
 let pm_gm2_deg = 180 + phase_unity2
 echo "pm_gm2_deg = $&pm_gm2_deg"
+let f_peak_from2 = 3 * f_unity2
+meas ac hf_peak_gm2_db max gain_db from=f_peak_from2 to=100meg
+echo "hf_peak_gm2_db = $&hf_peak_gm2_db"
 .endc
 .end

@@ -15,15 +15,20 @@ XIFLTN flt flb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XIFLTP flt flb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BIAS
-XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ ib diode, sinks share its density
-XMB1 pt ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail reference branch
+XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ib diode at W/L 0.19, so the sinks it mirrors run deeper in inversion
+XMB1A pt ib b1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail reference branch; two L = 8 in series keep 0.14 uA against the smaller diode
+XMB1B b1m ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ tail density, weak inversion
-XMB2 pc ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode gate branch
+XMB2A pc ib b2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode gate branch, stacked as XMB1
+XMB2B b2m ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPC pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets top folding node headroom
 XMPN nc pt vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ NMOS cascode gate branch
 XMNCA nc nc ny vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode density
-XMNCB1 ny nc nz vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, sets bottom folding node level
-XMNCB2 nz nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, sets bottom folding node level
+XMNCB1A ny nc cb1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, sets bottom folding node level; two l=10 in series, as l=20 at w=0.42 gives no operating point at ss, -40 C
+XMNCB1B cb1m nc nz vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNCB2A nz nc cb2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNCB2B cb2m nc cb3m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNCB3 cb3m nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fifth unit lifts the bottom folding node by about 50 mV for the sinks
 
 * INPUT CHOPPER
 XCI1AN inp p1t gr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,6 +63,7 @@ XMNA2 tl gl ns ns sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=
 * TOP MIRROR
 XMTL tl g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.125 uA/um like the output device
 XMTR tr g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.125 uA/um like the output device
+XCG g vdd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF: makes g the mirror loop's dominant pole; without it the loop peaks at 16 MHz
 
 * FOLDING NODE CHOPPER
 XCF1LN tl p2b sl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -88,10 +94,10 @@ XMCNL nl nc corp vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps
 XMCNR nr nc corn vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * BOTTOM SINKS
-XMKL1 corp ib vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=8 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ long for low gm
-XMKL2 corp ib vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=8 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ long for low gm
-XMKR1 corn ib vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=8 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ long for low gm
-XMKR2 corn ib vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=8 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ long for low gm
+XMKL1 corp ib vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=8 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 $ W/L 0.27: 1.43 uA at gm/Id near 8 keeps the sinks' noise down
+XMKL2 corp ib vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=8 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 $ W/L 0.27: 1.43 uA at gm/Id near 8 keeps the sinks' noise down
+XMKR1 corn ib vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=8 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 $ W/L 0.27: 1.43 uA at gm/Id near 8 keeps the sinks' noise down
+XMKR2 corn ib vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=8 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 $ W/L 0.27: 1.43 uA at gm/Id near 8 keeps the sinks' noise down
 
 * CORRECTION INPUTS
 * corp and corn land directly on the bottom folding nodes

@@ -14,9 +14,26 @@ texfill is a chopper-stabilised amplifier for SKY130 built on the relaxed fill-i
 
 ## Results
 
-Every figure below is from ngspice on the schematic (kit transistors with estimated wire loads, no layout), at the typical corner (tt, 1.8 V, 27 C), as printed by `signoff sim signoff/texfill.toml BENCH --corner tt --samples 0`. The noise figure is an estimate from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. Rows at the other corners and with mismatch are run by `signoff run` in CI, and what is not met stands in `signoff/pending`.
+Every figure below is from ngspice on the schematic (kit transistors with estimated wire loads, no layout), from one whole sign-off run, `signoff run signoff/texfill.toml`, of this netlist on 2026-12-22. The corners are tt (1.8 V, 27 C, 0.6 V common mode), ss_cold (1.7 V, -40 C, 0.8 V) and ff_hot (1.9 V, 85 C, 0.4 V); the mismatch rows take 8 samples at tt. The noise figure is an estimate from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. Nothing here is from the model or from an extracted layout: neither exists yet.
 
-RESULTS_TABLE
+| Row | Bench | Figure at tt | Other corners | Limit | Met |
+|---|---|---|---|---|---|
+| `buffer_typical` | buffer | 217.9 uVrms | | at most 500 uVrms | yes |
+| `buffer` | buffer | 217.9 uVrms | ss_cold 360.5, ff_hot 144.0 | at most 500 uVrms | yes, at every corner |
+| `supply_current` | buffer | 35.2 uA | | at most 50 uA | yes |
+| `noise` | noise | 55.0 nV/rtHz | ss_cold 92.3, ff_hot 43.1 | at most 60 nV/rtHz | at tt and ff_hot; missed at ss_cold |
+| `offset` | residual | 0.86 uV | ss_cold 19.1, ff_hot 1.29 | at most 50 uV | yes, at every corner |
+| `offset_mismatch` | residual | worst 76.4 uV of 8 samples | | at most 50 uV | no, 1 sample over |
+| `ripple` | residual | 0.68 uVrms | ss_cold 0.80, ff_hot 0.013 | at most 50 uVrms | yes, at every corner |
+| `ripple_mismatch` | residual | worst 121.6 uVrms of 8 samples | | at most 50 uVrms | no, 2 samples over |
+| `glitch_improvement` | glitch | 15.7 dB (off 28.3 mV, on 4.62 mV) | ss_cold 3.65, ff_hot 18.3 | at least 14 dB | at tt and ff_hot; missed at ss_cold |
+| `pm_gm1` | pm | 70.9 deg | ss_cold 78.0, ff_hot 56.8 | at least 55 deg | yes, at every corner |
+| `pm_gm2` | pm | 72.0 deg | ss_cold 81.3, ff_hot 59.2 | at least 55 deg | yes, at every corner |
+| `startup` | startup | 0 us | ss_cold 0, ff_hot 0 | at most 50 us | yes, at every corner |
+| `imd`, `imd_improvement`, `model_agreement` | model, glitch | not built | | | pending |
+| `logic_bench`, `logic_reset`, `flow_*` | logic, flow | not built | | | pending |
+
+`signoff/pending` lists every row above that is missed or not built, with its reason, and the parts not built yet. The whole run took 19 min 30 s on 8 cores here; one buffer run at tt (`make sim CORNER=tt`) took 2 min 58 s. `make glitch FILL=off` printed 28320 uV and `make glitch FILL=on` 4624 uV at tt (schematic), the same figures as the paired glitch bench.
 
 ## Set-up
 
@@ -61,4 +78,4 @@ In reset (`rst_n` low) `phi1`, `rrl_fast` and `rrl_reset` are high and the rest 
 
 ## Folders
 
-`circuit/` one block a file, `xschem/` the top level and its symbols, `rtl/` the timing generator, `benches/` the ngspice testbenches and `measure.py`, `signoff/` the sign-off configuration, the locked limits and the pending list, `tests/` the tests of the measurement code, `doc/` the design review table and the failure notes.
+`circuit/` one block a file, `xschem/` the top level and its symbols, `rtl/` the timing generator, `benches/` the ngspice testbenches and `measure.py`, `signoff/` the sign-off configuration, the locked limits and the pending list, `tests/` the tests of the measurement code, `doc/` the design review table, the failure notes and the review plots in `doc/img/`, which `doc/plot_review.py` generates from the tt run folders of the buffer and residual benches (it needs matplotlib, which nothing else here uses).
