@@ -23,7 +23,8 @@ XCF bpf vdd sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, tau 400 ns with XRF
 XMPF ibs bpf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA full, 0.09 uA idle into the core
 
 * CORE BIAS
-* From here on the devices are Gm1's, fed by the switched current ibs.
+* From here on the devices are Gm1's, fed by the switched current ibs, except the tail and
+* cascode-gate branches, which carry 7 x Gm1's current so that they follow the step.
 XMB0 ibs ibs vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as Gm1's ib diode
 XMB1A1 pt ibs b1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ seven fingers of Gm1's branch: the tail gate then follows the bias step as fast as the sinks
 XMB1A2 pt ibs b1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -73,7 +74,7 @@ XMNCB1A ny nc cb1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 p
 XMNCB1B cb1m nc nz vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNCB2A nz nc cb2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNCB2B cb2m nc cb3m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNCB3 cb3m nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fifth unit lifts the bottom folding node by about 50 mV for the sinks
+XMNCB3 cb3m nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fifth unit lifts the bottom folding node by 30 mV (297 mV at tt) for the sinks' Vdsat
 
 * TAIL AND STEERING
 XMTAIL ps pt vdd vdd sky130_fd_pr__pfet_01v8 w=207 l=2 ad=60.03 as=60.03 pd=414.58 ps=414.58 $ as Gm1

@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - medium
      - Ripple and offset from one residual run, the model agreement from the glitch bench, about 14 ms of whole-circuit simulation in CI. The first whole-circuit run is timed before the mismatch sets are added.
      - Time of one buffer run at tt and of the whole CI run, recorded in the README.
-     - Run. One buffer run at tt (``make sim CORNER=tt``) took 2 min 58 s. The whole sign-off run took 19 min 30 s on 8 cores here. CI_TIME
+     - Run. One buffer run at tt (``make sim CORNER=tt``) took 2 min 58 s. The whole sign-off run took 19 min 30 s on 8 cores here. The whole of ``.ci/run`` on a clean clone of commit 7eeb528 with an empty HOME took 1199 s (20 min), of which the sign-off run took 1192 s; it ended SIGNOFF OPEN.
    * - 10
      - reltol = 1e-3 on a 0.6 V node is 0.6 mV, larger than every offset, ripple and glitch figure.
      - medium
