@@ -48,6 +48,10 @@ let fl_away = abs(v(xgm2.fl) - fl_full) gt fl_band
 let t_away = time * fl_away * (time gt 20u) * (time lt 39u)
 let t_last = vecmax(t_away)
 let core_settle_ns = (t_last - 20u) * 1e9
+* A node that never leaves the band has settled at once.
+if t_last lt 20u
+  let core_settle_ns = 0
+end
 echo "core_settle_ns = $&core_settle_ns"
 alterparam bias_level=1
 reset

@@ -33,7 +33,7 @@ Every figure below is from ngspice on the schematic (kit transistors with estima
 | `imd`, `imd_improvement`, `model_agreement` | model, glitch | not built | | | pending |
 | `logic_bench`, `logic_reset`, `flow_*` | logic, flow | not built | | | pending |
 
-`signoff/pending` lists every row above that is missed or not built, with its reason, and the parts not built yet. The whole run took 19 min 30 s on 8 cores here, and the whole of `.ci/run` on a clean clone (commit 7eeb528, empty HOME) took 1199 s and ended SIGNOFF OPEN; one buffer run at tt (`make sim CORNER=tt`) took 2 min 58 s. `make glitch FILL=off` printed 28320 uV and `make glitch FILL=on` 4624 uV at tt (schematic), the same figures as the paired glitch bench.
+`signoff/pending` lists every row above that is missed or not built, with its reason, and the parts not built yet. The whole run took 19 min 30 s on 8 cores here, and the whole of `.ci/run` on a clean clone (commit 7eeb528, empty HOME) took 1199 s and ended SIGNOFF OPEN; one buffer run at tt (`make sim CORNER=tt`) took 2 min 58 s. `make glitch FILL=off` printed 28320 uV and `make glitch FILL=on` 4624 uV at tt (schematic), within 0.1 % of the paired glitch bench's 28300 and 4624 uV.
 
 ## Set-up
 

@@ -26,4 +26,4 @@ Each failure met while designing texfill, with its cause and the fix. Figures ar
 
 ## Gm2 wake-up
 
-- The glitch bench at tt missed `glitch_improvement` (13.85 dB against 14; off 29.4 mV, on 5.97 mV). With fill-in on, the largest residual after the tone fit was not in the fill-in window but 6 T before it: 4.5 to 4.8 mV, 5 T after `bias_en` rose. Gm2 alone, with its output on a dump load and `bias_en` stepped, showed why: the bias step reaches the bottom sinks through the fast `ibs` diode, but reaches the tail through a 0.14 uA branch (13 nA at idle) that must move the gate of the 207/2 tail device. The sinks led the tail by microseconds, the bottom folding nodes collapsed to 34 mV, the mirror node `g` swung by 300 mV, and Gm2 was still 5 % from its final state 5 us after the step, past the start of the window. When `bias_en` fell, the folding nodes ran up to the rail. Fix: in Gm2 the tail and cascode-gate branches carry 7 x Gm1's current, each made of seven fingers of Gm1's devices (a single wide device falls in another width bin of the kit's model and moved the tail current by 60 %). The core now settles in 3.6 us (new figure `core_settle_ns` of the Gm2 block bench, tt), inside the 11 T (4.3 us) that `bias_en` leads the window, and the pre-window residual fell under 0.2 mV. The cost is about 1.7 uA while Gm2 is at full bias, 13 T of every 64 T. The glitch bench at tt then gave 15.7 dB (off 28.3 mV, on 4.62 mV) in the whole sign-off run (schematic). The largest residual left with fill-in on sits at the make of the new phase inside the window: Gm1's input chopper kicks the shared inputs, which Gm2 sees.
+- The glitch bench at tt missed `glitch_improvement` (13.85 dB against 14; off 29.4 mV, on 5.97 mV). With fill-in on, the largest residual after the tone fit was not in the fill-in window but 6 T before it: 4.5 to 4.8 mV, 5 T after `bias_en` rose. Gm2 alone, with its output on a dump load and `bias_en` stepped, showed why: the bias step reaches the bottom sinks through the fast `ibs` diode, but reaches the tail through a 0.14 uA branch (13 nA at idle) that must move the gate of the 207/2 tail device. The sinks led the tail by microseconds, the bottom folding nodes collapsed to 34 mV, the mirror node `g` swung by 300 mV, and Gm2 was still 5 % from its final state 5 us after the step, past the start of the window. When `bias_en` fell, the folding nodes ran up to the rail. Fix: in Gm2 the tail and cascode-gate branches carry 7 x Gm1's current, each made of seven fingers of Gm1's devices (a single wide device falls in another width bin of the kit's model and moved the tail current by 60 %). The core now settles in 3.6 us (new figure `core_settle_ns` of the Gm2 block bench, tt, schematic), inside the 11 T (4.3 us) that `bias_en` leads the window, and the pre-window residual fell under 0.2 mV (glitch bench with fill-in on, tt, 380 to 460 us). The sinks still lead: in the same block bench the bottom folding node dips from 154 to 42 mV for about 1 us after the step before it settles at 293 mV. The cost is about 1.7 uA while Gm2 is at full bias, 13 T of every 64 T. The glitch bench at tt then gave 15.7 dB (off 28.3 mV, on 4.62 mV) in the whole sign-off run (schematic). The largest residual left with fill-in on sits at the make of the new phase inside the window: Gm1's input chopper kicks the shared inputs, which Gm2 sees.
