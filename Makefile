@@ -13,7 +13,9 @@ XSCHEM_SOURCES = $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 fill_en_off = 0
 fill_en_on = 1
 
-.PHONY: all netlist rtl sim glitch test signoff clean
+PIP = python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore
+
+.PHONY: all netlist rtl python sim glitch test signoff clean
 
 all: netlist rtl
 
@@ -32,16 +34,21 @@ $(BUILD)/rtl/%.vvp: benches/%.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
 
+# PYTHON PACKAGES
+python:
+	$(PIP) -r requirements.txt
+
 # SIMULATIONS
-sim: all
+sim: all python
 	$(SIGNOFF) sim $(CONFIG) buffer --corner $(CORNER) --samples 0 -j 1
 
-glitch: all
+glitch: all python
 	@test -n "$(fill_en_$(FILL))" || { echo "FILL must be off or on"; exit 2; }
 	$(SIGNOFF) sim $(CONFIG) glitch_single --corner $(CORNER) --samples 0 -j 1 --at fill_en=$(fill_en_$(FILL)) \
 		--out $(BUILD)/glitch_$(FILL)_$(CORNER)
 
 test: all
+	$(PIP) -r requirements.txt
 	python3 -m pytest -q tests
 
 signoff: all
