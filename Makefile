@@ -2,6 +2,7 @@ CORNER ?= tt
 FILL ?= on
 SIGNOFF ?= signoff
 CONFIG = signoff/texfill.toml
+CONFIG_GM1 = signoff/texfill_gm1.toml
 JOBS ?= $(shell nproc)
 
 BUILD = build
@@ -15,9 +16,12 @@ fill_en_on = 1
 
 PIP = python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore
 
-.PHONY: all netlist rtl python sim glitch test signoff clean
+GM1_GDS = $(BUILD)/layout/texfill_gm1.gds
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlist rtl
+.PHONY: all netlist rtl python sim glitch test signoff clean layout drc lvs pex
+
+all: netlist rtl layout
 
 # TOP-LEVEL NETLIST
 # xschem needs a ~/.xschem folder, or it can exit without writing the netlist.
@@ -53,6 +57,29 @@ test: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# GM1 LAYOUT
+# Magic exits 0 even when the script stops on an error, so the GDS is removed first and checked after.
+layout: $(GM1_GDS)
+$(GM1_GDS): layout/texfill_gm1.tcl
+	@test -n "$(PDK_ROOT)" && test -f "$(MAGICRC)" || { echo "no Magic set-up under PDK_ROOT"; exit 2; }
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/texfill_gm1.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1 \
+		|| { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
+	@grep '^texfill_gm1:' $(BUILD)/layout/magic.log
+
+drc lvs: layout
+	@test -f $(CONFIG_GM1) || { echo "$(CONFIG_GM1) is missing"; exit 2; }
+	$(SIGNOFF) run $(CONFIG_GM1) --only $@ -j 1
+
+pex: layout
+	@test -f $(CONFIG_GM1) || { echo "$(CONFIG_GM1) is missing"; exit 2; }
+	$(SIGNOFF) run $(CONFIG_GM1) --only pex -j 1
+	$(SIGNOFF) extract $(CONFIG_GM1) texfill_gm1
+	$(MAKE) netlist rtl python
+	$(SIGNOFF) sim $(CONFIG) glitch residual --corner $(CORNER) --samples 0 -j $(JOBS) --out $(BUILD)/pex_$(CORNER)
 
 clean:
 	rm -rf $(BUILD)

@@ -10,7 +10,9 @@ texfill input stages across the input common mode: gm and tail headroom of Gm1, 
 * level, where the closed loop puts them. The input pair runs from 0.4 V to 0.8 V.
 * gm is the sum of the small-signal gm of one side's input devices (both pairs), read from
 * the models at the operating point. A tail's headroom is |Vds| - |Vdsat| of the tail
-* device; it is printed only for a tail that carries more than a tenth of its current.
+* device; it counts only for a tail that carries more than a tenth of its stage's current.
+* The folding branch currents (one bottom sink, one NMOS cascode, one side of the top
+* mirror) and the mirror node g are printed for Gm1 and Gm2.
 
 .param vcm=0.6
 
@@ -61,19 +63,27 @@ foreach cm 0.4 0.5 0.6 0.7 0.8
     let vg2 = v(xgm2.g)
   end
   * Gm1
-  let g1 = @m.xgm1.xmpa1.msky130_fd_pr__pfet_01v8[gm] + @m.xgm1.xmpa2.msky130_fd_pr__pfet_01v8[gm] + @m.xgm1.xmna1.msky130_fd_pr__nfet_01v8[gm] + @m.xgm1.xmna2.msky130_fd_pr__nfet_01v8[gm]
+  let g1 = @m.xgm1.xmpa1.msky130_fd_pr__pfet_01v8[gm] + @m.xgm1.xmpa2.msky130_fd_pr__pfet_01v8[gm] + @m.xgm1.xmpa3.msky130_fd_pr__pfet_01v8[gm] + @m.xgm1.xmpa4.msky130_fd_pr__pfet_01v8[gm] + @m.xgm1.xmpa5.msky130_fd_pr__pfet_01v8[gm] + @m.xgm1.xmpa6.msky130_fd_pr__pfet_01v8[gm] + @m.xgm1.xmpa7.msky130_fd_pr__pfet_01v8[gm] + @m.xgm1.xmpa8.msky130_fd_pr__pfet_01v8[gm] + @m.xgm1.xmna1.msky130_fd_pr__nfet_01v8[gm] + @m.xgm1.xmna2.msky130_fd_pr__nfet_01v8[gm] + @m.xgm1.xmna3.msky130_fd_pr__nfet_01v8[gm] + @m.xgm1.xmna4.msky130_fd_pr__nfet_01v8[gm] + @m.xgm1.xmna5.msky130_fd_pr__nfet_01v8[gm] + @m.xgm1.xmna6.msky130_fd_pr__nfet_01v8[gm] + @m.xgm1.xmna7.msky130_fd_pr__nfet_01v8[gm] + @m.xgm1.xmna8.msky130_fd_pr__nfet_01v8[gm]
   let g1_us = 1e6 * g1
-  let pt1_ua = 1e6 * abs(@m.xgm1.xmtail.msky130_fd_pr__pfet_01v8[id])
-  let nt1_ua = 1e6 * abs(@m.xgm1.xmnt.msky130_fd_pr__nfet_01v8[id])
-  let ph1_mv = 1000 * (abs(@m.xgm1.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm1.xmtail.msky130_fd_pr__pfet_01v8[vdsat]))
-  let nh1_mv = 1000 * (abs(@m.xgm1.xmnt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xgm1.xmnt.msky130_fd_pr__nfet_01v8[vdsat]))
+  let pt1_ua = 1e6 * abs(@m.xgm1.xmtail1.msky130_fd_pr__pfet_01v8[id] + @m.xgm1.xmtail2.msky130_fd_pr__pfet_01v8[id] + @m.xgm1.xmtail3.msky130_fd_pr__pfet_01v8[id] + @m.xgm1.xmtail4.msky130_fd_pr__pfet_01v8[id])
+  let nt1_ua = 1e6 * abs(@m.xgm1.xmnt1.msky130_fd_pr__nfet_01v8[id] + @m.xgm1.xmnt2.msky130_fd_pr__nfet_01v8[id] + @m.xgm1.xmnt3.msky130_fd_pr__nfet_01v8[id])
+  let ph1_mv = 1000 * (abs(@m.xgm1.xmtail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm1.xmtail1.msky130_fd_pr__pfet_01v8[vdsat]))
+  let nh1_mv = 1000 * (abs(@m.xgm1.xmnt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xgm1.xmnt1.msky130_fd_pr__nfet_01v8[vdsat]))
+  let k1_ua = 1e6 * (@m.xgm1.xmkl1.msky130_fd_pr__nfet_01v8[id] + @m.xgm1.xmkl2.msky130_fd_pr__nfet_01v8[id] + @m.xgm1.xmkl3.msky130_fd_pr__nfet_01v8[id])
+  let c1_ua = 1e6 * @m.xgm1.xmcnl.msky130_fd_pr__nfet_01v8[id]
+  let m1_ua = -1e6 * (@m.xgm1.xmtl1.msky130_fd_pr__pfet_01v8[id] + @m.xgm1.xmtl2.msky130_fd_pr__pfet_01v8[id])
+  let vgm1_mv = 1000 * v(xgm1.g)
   * Gm2
-  let g2 = @m.xgm2.xmpa1.msky130_fd_pr__pfet_01v8[gm] + @m.xgm2.xmpa2.msky130_fd_pr__pfet_01v8[gm] + @m.xgm2.xmna1.msky130_fd_pr__nfet_01v8[gm] + @m.xgm2.xmna2.msky130_fd_pr__nfet_01v8[gm]
+  let g2 = @m.xgm2.xmpa1.msky130_fd_pr__pfet_01v8[gm] + @m.xgm2.xmpa2.msky130_fd_pr__pfet_01v8[gm] + @m.xgm2.xmpa3.msky130_fd_pr__pfet_01v8[gm] + @m.xgm2.xmpa4.msky130_fd_pr__pfet_01v8[gm] + @m.xgm2.xmpa5.msky130_fd_pr__pfet_01v8[gm] + @m.xgm2.xmpa6.msky130_fd_pr__pfet_01v8[gm] + @m.xgm2.xmpa7.msky130_fd_pr__pfet_01v8[gm] + @m.xgm2.xmpa8.msky130_fd_pr__pfet_01v8[gm] + @m.xgm2.xmna1.msky130_fd_pr__nfet_01v8[gm] + @m.xgm2.xmna2.msky130_fd_pr__nfet_01v8[gm] + @m.xgm2.xmna3.msky130_fd_pr__nfet_01v8[gm] + @m.xgm2.xmna4.msky130_fd_pr__nfet_01v8[gm] + @m.xgm2.xmna5.msky130_fd_pr__nfet_01v8[gm] + @m.xgm2.xmna6.msky130_fd_pr__nfet_01v8[gm] + @m.xgm2.xmna7.msky130_fd_pr__nfet_01v8[gm] + @m.xgm2.xmna8.msky130_fd_pr__nfet_01v8[gm]
   let g2_us = 1e6 * g2
-  let pt2_ua = 1e6 * abs(@m.xgm2.xmtail.msky130_fd_pr__pfet_01v8[id])
-  let nt2_ua = 1e6 * abs(@m.xgm2.xmnt.msky130_fd_pr__nfet_01v8[id])
-  let ph2_mv = 1000 * (abs(@m.xgm2.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm2.xmtail.msky130_fd_pr__pfet_01v8[vdsat]))
-  let nh2_mv = 1000 * (abs(@m.xgm2.xmnt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xgm2.xmnt.msky130_fd_pr__nfet_01v8[vdsat]))
+  let pt2_ua = 1e6 * abs(@m.xgm2.xmtail1.msky130_fd_pr__pfet_01v8[id] + @m.xgm2.xmtail2.msky130_fd_pr__pfet_01v8[id] + @m.xgm2.xmtail3.msky130_fd_pr__pfet_01v8[id] + @m.xgm2.xmtail4.msky130_fd_pr__pfet_01v8[id])
+  let nt2_ua = 1e6 * abs(@m.xgm2.xmnt1.msky130_fd_pr__nfet_01v8[id] + @m.xgm2.xmnt2.msky130_fd_pr__nfet_01v8[id] + @m.xgm2.xmnt3.msky130_fd_pr__nfet_01v8[id])
+  let ph2_mv = 1000 * (abs(@m.xgm2.xmtail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm2.xmtail1.msky130_fd_pr__pfet_01v8[vdsat]))
+  let nh2_mv = 1000 * (abs(@m.xgm2.xmnt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xgm2.xmnt1.msky130_fd_pr__nfet_01v8[vdsat]))
+  let k2_ua = 1e6 * (@m.xgm2.xmkl1.msky130_fd_pr__nfet_01v8[id] + @m.xgm2.xmkl2.msky130_fd_pr__nfet_01v8[id] + @m.xgm2.xmkl3.msky130_fd_pr__nfet_01v8[id])
+  let c2_ua = 1e6 * @m.xgm2.xmcnl.msky130_fd_pr__nfet_01v8[id]
+  let m2_ua = -1e6 * (@m.xgm2.xmtl1.msky130_fd_pr__pfet_01v8[id] + @m.xgm2.xmtl2.msky130_fd_pr__pfet_01v8[id])
+  let vgm2_mv = 1000 * v(xgm2.g)
   * Gm3
   let g3 = @m.xrrl.xmn1.msky130_fd_pr__nfet_01v8[gm] + @m.xrrl.xmp1.msky130_fd_pr__pfet_01v8[gm]
   let g3_ns = 1e9 * g3
@@ -82,7 +92,9 @@ foreach cm 0.4 0.5 0.6 0.7 0.8
   let ph3_mv = 1000 * (abs(@m.xrrl.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrrl.xmpt.msky130_fd_pr__pfet_01v8[vdsat]))
   let nh3_mv = 1000 * (abs(@m.xrrl.xmnt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrrl.xmnt.msky130_fd_pr__nfet_01v8[vdsat]))
   echo "cm $cm gm1 gm_us $&g1_us ptail_ua $&pt1_ua ptail_room_mv $&ph1_mv ntail_ua $&nt1_ua ntail_room_mv $&nh1_mv"
+  echo "cm $cm gm1 sink_ua $&k1_ua cascode_ua $&c1_ua mirror_ua $&m1_ua g_mv $&vgm1_mv"
   echo "cm $cm gm2 gm_us $&g2_us ptail_ua $&pt2_ua ptail_room_mv $&ph2_mv ntail_ua $&nt2_ua ntail_room_mv $&nh2_mv"
+  echo "cm $cm gm2 sink_ua $&k2_ua cascode_ua $&c2_ua mirror_ua $&m2_ua g_mv $&vgm2_mv"
   echo "cm $cm gm3 gm_ns $&g3_ns ptail_na $&pt3_na ptail_room_mv $&ph3_mv ntail_na $&nt3_na ntail_room_mv $&nh3_mv"
   * Running extremes: the gm of each stage, and the headroom of each tail that carries
   * more than a tenth of its stage's tail current.

@@ -1,7 +1,8 @@
-texfill Gm1 alone, operating point, gm, gain, common-mode sweep
+texfill Gm1 alone, operating point, gm, gain, offset, gm across the common mode
 .include ../circuit/texfill_gm1.spice
 .param vcm=0.6
 .param vhold=0.78
+.param vdiff=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -9,8 +10,8 @@ Vaux aux 0 {vdd}
 Ibias aux ib 1u
 
 * INPUTS
-Vinp sp 0 dc {vcm} ac 0.5
-Vinn sn 0 dc {vcm} ac 0.5 180
+Vinp sp 0 dc {vcm+vdiff/2} ac 0.5
+Vinn sn 0 dc {vcm-vdiff/2} ac 0.5 180
 Rinp sp inp 1k
 Rinn sn inn 1k
 
@@ -52,23 +53,19 @@ let fold_bottom_mv = 500*(v(corp) + v(corn))
 let diode_minus_vm_mv = 1000*(v(xdut.g) - v(rep))
 let diode_mv = 1000*v(xdut.g)
 let top_fold_mv = 1000*v(xdut.tl)
-let tail_ua = @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[id]*1e6
-let ntail_ua = @m.xdut.xmnt.msky130_fd_pr__nfet_01v8[id]*1e6
-let cascode_ua = @m.xdut.xmcnl.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "idd_ua = $&idd_ua"
 echo "fold_bottom_mv = $&fold_bottom_mv"
 echo "diode_minus_vm_mv = $&diode_minus_vm_mv"
 echo "diode_mv = $&diode_mv"
 echo "top_fold_mv = $&top_fold_mv"
-echo "tail_ua = $&tail_ua"
-echo "ntail_ua = $&ntail_ua"
-echo "cascode_ua = $&cascode_ua"
 
 * GM AND MIRROR POLE IN PHI1
 ac dec 20 1k 1g
 let gm_us = mag(i(vvm)[0])*1e6
-let in_phi1 = real(i(vvm)[0])/abs(real(i(vvm)[0]))
+let gm_signed = real(i(vvm)[0])
+let in_phi1 = gm_signed/abs(gm_signed)
 set gm1 = "$&gm_us"
+set gms1 = "$&gm_signed"
 set sign1 = "$&in_phi1"
 let gdb = db(v(xdut.g))
 let gdb_ref = gdb[0] - 3
@@ -99,7 +96,39 @@ alter @icorp[acmag] = 0
 alter @vinp[acmag] = 0.5
 alter @vinn[acmag] = 0.5
 
+* INPUT OFFSET IN PHI1
+* The differential input that nulls the current into the held vm, found by three Newton steps
+* on the dc current with the small-signal gm.
+op
+set vos_text = 0
+repeat 3
+  let vos = $vos_text - i(vvm)/($gms1)
+  set vos_text = "$&vos"
+  alterparam vdiff = $vos_text
+  reset
+  op
+  let vg = v(xdut.g)
+  alter vvm dc = vg
+  alter vdump dc = vg
+  op
+end
+let vos = $vos_text
+let vos1_mv = 1000*vos
+let vos1_residual_na = 1e9*i(vvm)
+echo "vos1_mv = $&vos1_mv"
+echo "vos1_residual_na = $&vos1_residual_na"
+alterparam vdiff = 0
+reset
+
 * STEERING TO DUMP
+op
+let vg = v(xdut.g)
+repeat 3
+  alter vvm dc = vg
+  alter vdump dc = vg
+  op
+  let vg = v(xdut.g)
+end
 alter vfill dc = $vsup
 op
 ac lin 1 1k 1k
@@ -131,12 +160,18 @@ alter @icorp[acmag] = 1
 ac lin 1 1k 1k
 let corp_sign_phi2 = $sign2*real(i(vvm))/abs(real(i(vvm)))
 echo "corp_sign_phi2 = $&corp_sign_phi2"
+alter @icorp[acmag] = 0
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = 0.5
+alter vphi1 dc = $vsup
+alter vphi2 dc = 0
 
 * COMMON-MODE SWEEP
+* Node voltages and source currents only, so that the bench runs on the extracted netlist.
+* The tails' headroom and the branch currents are in the common-mode sweep testbench.
 set gm_min = 1
 set gm_max = 0
 set gm_sum = 0
-set room_min = 10
 set idd_max = 0
 foreach cm 0.4 0.5 0.6 0.7 0.8
   alterparam vcm = $cm
@@ -149,33 +184,15 @@ foreach cm 0.4 0.5 0.6 0.7 0.8
     op
     let vg = v(xdut.g)
   end
-  let ptail = @m.xdut.xmtail.msky130_fd_pr__pfet_01v8[id]
-  let ntail = @m.xdut.xmnt.msky130_fd_pr__nfet_01v8[id]
-  let psd = $vsup - v(xdut.ps)
-  let nds = v(xdut.ns)
-  let room = 10
-  if ptail > 1e-6
-    let room = psd
-  end
-  if ntail > 1e-6
-    if nds < room
-      let room = nds
-    end
-  end
-  let room_min = $room_min
-  if room < room_min
-    set room_min = "$&room"
-  end
   let idd_cm = -i(vdd)*1e6
   let idd_max = $idd_max
   if idd_cm > idd_max
     set idd_max = "$&idd_cm"
   end
-  let psd_mv = 1000*psd
-  let nds_mv = 1000*nds
-  let ptail_ua = ptail*1e6
-  let ntail_ua = ntail*1e6
-  set sweep_op = "ptail $&ptail_ua uA vsd $&psd_mv mV, ntail $&ntail_ua uA vds $&nds_mv mV, idd $&idd_cm uA"
+  let psd_mv = 1000*(v(vdd) - v(xdut.ps))
+  let nds_mv = 1000*v(xdut.ns)
+  let g_mv = 1000*v(xdut.g)
+  set sweep_op = "PMOS tail vsd $&psd_mv mV, NMOS tail vds $&nds_mv mV, g $&g_mv mV, idd $&idd_cm uA"
   ac lin 1 1k 1k
   let gm_cm = mag(i(vvm))
   let gm_sum = $gm_sum + gm_cm
@@ -192,10 +209,8 @@ foreach cm 0.4 0.5 0.6 0.7 0.8
   echo "sweep vcm $cm: gm $&gm_cm_us uS, $sweep_op"
 end
 let gm_spread_pct = 100*($gm_max - $gm_min)/($gm_sum/5)
-let tail_headroom_min_mv = 1000*$room_min
 let idd_max_ua = $idd_max
 echo "gm_spread_pct = $&gm_spread_pct"
-echo "tail_headroom_min_mv = $&tail_headroom_min_mv"
 echo "idd_max_ua = $&idd_max_ua"
 .endc
 .end

@@ -15,20 +15,39 @@ XIFLTN flt flb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XIFLTP flt flb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BIAS
-XMB0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ib diode at W/L 0.19, so the sinks it mirrors run deeper in inversion
-XMB1A pt ib b1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tail reference branch; two L = 8 in series hold its current as the diode's W/L halves
-XMB1B b1m ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPB pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ tail density, weak inversion
-XMB2A pc ib b2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode gate branch, stacked as XMB1
-XMB2B b2m ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets top folding node headroom
-XMPN nc pt vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ NMOS cascode gate branch
-XMNCA nc nc ny vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode density
-XMNCB1A ny nc cb1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, sets bottom folding node level; two l=10 in series, as l=20 at w=0.42 gives no operating point at ss, -40 C
+XMB0 ib ib b0m1 vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion at 160 um2 keeps the tail reference within 0.2 % of Gm2's
+XMB0B b0m1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 pc ib b2m1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter width, 0.2 uA, for the cascode gate
+XMB2B b2m1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long diode puts the PMOS cascode sources 0.15 to 0.25 V under vdd
+XMPN nc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.17 uA into the cascode gate stack
+
+* NMOS CASCODE GATE
+XMNCA nc nc ny vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS cascode replica
+XMNCB1A ny nc cb1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the triode stack under the replica sets the bottom folding node near 0.39 V
 XMNCB1B cb1m nc nz vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNCB2A nz nc cb2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNCB2B cb2m nc cb3m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNCB3 cb3m nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fifth unit lifts the bottom folding node by 30 mV (297 mV at tt) for the sinks' Vdsat
+XMNCB3 cb3m nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* STEERING REFERENCE
+* vs sits one pair Vsg and 0.17 V under vdd, so the steering takes over before the tail
+* runs out of room.
+XRS1 vdd rs1 vss sky130_fd_pr__res_high_po w=0.35 l=90 $ four segments near 0.36 MOhm give the tail 0.17 V of room at 0.47 uA
+XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRS4 rs3 vr vss sky130_fd_pr__res_high_po w=0.35 l=90
+XMSR vs vs vr vr sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pair replica at the steering device's current density
+XMB3 vs ib b3m1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steering reference branch, 0.47 uA
+XMB3B b3m1 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* TAIL REFERENCE
+XMB1 pt ib b1m1 vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of ib for the tail diode
+XMB1B b1m1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPT1 pt pt pt1m1 vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ two series pairs of tail units, so 1 uA runs at the tail's density
+XMPT1B pt1m1 pt vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPT2 pt pt pt2m1 vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPT2B pt2m1 pt vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * INPUT CHOPPER
 XCI1AN inp p1t gr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,29 +60,71 @@ XCI2BN inn p2t gr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XCI2BP inn p2b gr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL AND STEERING
-XMTAIL ps pt vdd vdd sky130_fd_pr__pfet_01v8 w=207 l=2 ad=60.03 as=60.03 pd=414.58 ps=414.58 $ 4 uA
-XMSD nd pc ps ps sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steering share for the NMOS tail
-XMSL corp pc ps ps sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ steering share kept in the folding node
-XMSR corn pc ps ps sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ steering share kept in the folding node
-XMND nd nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNT ns nd vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ NMOS tail
+XMTAIL1 ps pt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four 1 uA units; W/L 10 keeps Vdsat under 80 mV for the headroom at ss_cold
+XMTAIL2 ps pt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMTAIL3 ps pt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMTAIL4 ps pt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMSD1 nd vs ps ps sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ at the pair's density, it takes the tail current once ps reaches vs plus one Vsg
+XMSD2 nd vs ps ps sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMSD3 nd vs ps ps sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMSD4 nd vs ps ps sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMND1 nd nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ steered current, four units
+XMND2 nd nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMND3 nd nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMND4 nd nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNT1 ns nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ three units, because the NMOS pair's gm/Id is near 1.3 times the PMOS pair's
+XMNT2 ns nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNT3 ns nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* SINK REFERENCE
+* The sinks carry the cascode branch current plus the PMOS pair's share, which the steered
+* current takes away as the common mode rises; the correction is common to both sides.
+XMPK nk pt vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one tail unit into the sink reference
+XMNK nk nd vss vss sky130_fd_pr__nfet_01v8 w=13.3 l=5 ad=3.857 as=3.857 pd=27.18 ps=27.18 $ a sixth of the steered current, so the sinks give up what the PMOS pair loses
+XMKD nk nk kdm1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one sink unit
+XMKDB kdm1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * PMOS PAIR
-XMPA1 corp gl ps ps sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/Id near 20
-XMPB1 corn gr ps ps sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/Id near 20
-XMPB2 corn gr ps ps sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/Id near 20
-XMPA2 corp gl ps ps sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/Id near 20
+XMPA1 corp gl ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ eight 35/0.5 a side, gm/Id near 19; L=0.5 halves the gate charge the input chopper swaps
+XMPB1 corn gr ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB2 corn gr ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA2 corp gl ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA3 corp gl ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB3 corn gr ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB4 corn gr ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA4 corp gl ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA5 corp gl ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB5 corn gr ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB6 corn gr ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA6 corp gl ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA7 corp gl ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB7 corn gr ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB8 corn gr ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA8 corp gl ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
 * NMOS PAIR
-XMNA1 tl gl ns ns sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/Id near 25
-XMNB1 tr gr ns ns sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/Id near 25
-XMNB2 tr gr ns ns sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/Id near 25
-XMNA2 tl gl ns ns sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/Id near 25
+XMNA1 tl gl ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ eight 24/0.5 a side, deep weak inversion for a low Vgs at 0.8 V
+XMNB1 tr gr ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB2 tr gr ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA2 tl gl ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA3 tl gl ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB3 tr gr ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB4 tr gr ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA4 tl gl ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA5 tl gl ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB5 tr gr ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB6 tr gr ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA6 tl gl ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA7 tl gl ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB7 tr gr ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB8 tr gr ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA8 tl gl ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * TOP MIRROR
-XMTL tl g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.125 uA/um like the output device
-XMTR tr g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.125 uA/um like the output device
-XCG g vdd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF: makes g the mirror loop's dominant pole; without it the loop peaks at 16 MHz
+XMTL1 tl g vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ W/L 17 at 1 uA keeps g within 40 mV of the output device's Vsg; 34 um2 a side for the offset
+XMTL2 tl g vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMTR1 tr g vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMTR2 tr g vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * FOLDING NODE CHOPPER
 XCF1LN tl p2b sl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -90,42 +151,26 @@ XCM2RN pr p2t nl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XCM2RP pr p2b nl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS CASCODES
-XMCNL nl nc corp vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMCNR nr nc corn vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCNL nl nc corp vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ L=8 for the gain under the output
+XMCNR nr nc corn vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * BOTTOM SINKS
-XMKL1 corp ib vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=8 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 $ W/L 0.27: 1.43 uA at gm/Id near 8 keeps the sinks' noise down
-XMKL2 corp ib vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=8 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 $ W/L 0.27: 1.43 uA at gm/Id near 8 keeps the sinks' noise down
-XMKR1 corn ib vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=8 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 $ W/L 0.27: 1.43 uA at gm/Id near 8 keeps the sinks' noise down
-XMKR2 corn ib vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=8 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 $ W/L 0.27: 1.43 uA at gm/Id near 8 keeps the sinks' noise down
-
-* CORRECTION INPUTS
-* corp and corn land directly on the bottom folding nodes
+XMKL1 corp nk kl1m1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three units a side of two 3/12 in series, gm/Id near 7 at 1 uA a unit for low noise
+XMKL1B kl1m1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKL2 corp nk kl2m1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKL2B kl2m1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKL3 corp nk kl3m1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKL3B kl3m1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKR1 corn nk kr1m1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKR1B kr1m1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKR2 corn nk kr2m1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKR2B kr2m1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKR3 corn nk kr3m1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKR3B kr3m1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * OUTPUT STEERING
 XSVN pr flb vm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSVP pr flt vm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSDN pr flt dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSDP pr flb dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* WIRE LOAD
-* 5 fF estimated wire load on each internal node
-CWg g vss 5f
-CWpr pr vss 5f
-CWtl tl vss 5f
-CWtr tr vss 5f
-CWsl sl vss 5f
-CWsr sr vss 5f
-CWnl nl vss 5f
-CWnr nr vss 5f
-CWcorp corp vss 5f
-CWcorn corn vss 5f
-CWps ps vss 5f
-CWns ns vss 5f
-CWgl gl vss 5f
-CWgr gr vss 5f
-CWnd nd vss 5f
-CWpt pt vss 5f
-CWpc pc vss 5f
-CWnc nc vss 5f
 .ends

@@ -10,108 +10,144 @@ XIFLBP flb fill vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XIFLTN flt flb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIFLTP flt flb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* SWITCHED BIAS
-* The 11 x step is made in its own mirror and filtered before it reaches the core, so the
-* shared ib line never sees the switching.
-XMBI ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ib diode
-XMBIDLE bp ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=8 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.1 uA idle share, 1/10 of the diode
-XMBSTEP bstep ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA step, so full is 11 x idle
-XMBSW bp bet bstep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ step switch
-XMPS bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ isolating mirror, 0.1 or 1.1 uA
-XRF bp bpf vss sky130_fd_pr__res_high_po w=1 l=312 $ 100 kOhm at about 320 ohm per square
-XCF bpf vdd sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, tau 400 ns with XRF
-XMPF ibs bpf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1 uA full, 0.09 uA idle into the core
+* STATIC BIAS
+XMB0 ib ib b0m1 vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong inversion at 160 um2, as in Gm1
+XMB0B b0m1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 pc ib b2m1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter width, 0.2 uA, for the cascode gate
+XMB2B b2m1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long diode puts the PMOS cascode sources 0.15 to 0.25 V under vdd
+XMPN nc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=11 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.17 uA into the cascode gate stack
 
-* CORE BIAS
-* From here on the devices are Gm1's, fed by the switched current ibs, except the tail and
-* cascode-gate branches, which carry 7 x Gm1's current so that they follow the step.
-XMB0 ibs ibs vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as Gm1's ib diode
-XMB1A1 pt ibs b1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ seven fingers of Gm1's branch: the tail gate then follows the bias step as fast as the sinks
-XMB1A2 pt ibs b1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1A3 pt ibs b1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1A4 pt ibs b1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1A5 pt ibs b1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1A6 pt ibs b1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1A7 pt ibs b1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1B1 b1m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1B2 b1m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1B3 b1m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1B4 b1m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1B5 b1m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1B6 b1m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1B7 b1m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPBD1 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ seven fingers of Gm1's diode for the 7 x branch; fingers keep the kit's width bin
-XMPBD2 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
-XMPBD3 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
-XMPBD4 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
-XMPBD5 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
-XMPBD6 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
-XMPBD7 pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
-XMB2A1 pc ibs b2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ seven fingers of Gm1's branch, for the cascode gate
-XMB2A2 pc ibs b2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2A3 pc ibs b2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2A4 pc ibs b2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2A5 pc ibs b2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2A6 pc ibs b2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2A7 pc ibs b2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2B1 b2m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2B2 b2m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2B3 b2m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2B4 b2m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2B5 b2m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2B6 b2m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2B7 b2m ibs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC1 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ seven fingers of Gm1's diode, so pc sits where Gm1's does
-XMPC2 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC3 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC4 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC5 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC6 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC7 pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPN nc pt vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ as Gm1
-XMNCA nc nc ny vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Gm1
-XMNCB1A ny nc cb1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two l=10 in series stand for l=20, which fails to converge at ss, -40 C
+* NMOS CASCODE GATE
+XMNCA nc nc ny vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS cascode replica
+XMNCB1A ny nc cb1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the triode stack under the replica sets the bottom folding node near 0.39 V
 XMNCB1B cb1m nc nz vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNCB2A nz nc cb2m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNCB2B cb2m nc cb3m vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNCB3 cb3m nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fifth unit lifts the bottom folding node by 30 mV (297 mV at tt) for the sinks' Vdsat
+XMNCB3 cb3m nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* STEERING REFERENCE
+XRS1 vdd rs1 vss sky130_fd_pr__res_high_po w=0.35 l=90 $ four segments near 0.36 MOhm give the tail 0.17 V of room at 0.47 uA
+XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRS4 rs3 vr vss sky130_fd_pr__res_high_po w=0.35 l=90
+XMSR vs vs vr vr sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ pair replica at the steering device's current density
+XMB3 vs ib b3m1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steering reference branch, 0.47 uA
+XMB3B b3m1 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SWITCHED BIAS
+* Only the tails and the sinks step. The cascode gates and the steering reference stay on
+* the static branches above.
+XMBS bsm ib bsx1 vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of ib, the full bias
+XMBSB bsx1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBSW bp bet bsm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBI bim ib bix1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=11.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a tenth of the full bias at W = 0.42 in four pieces, so idle is one eleventh
+XMBIB bix1 ib bix2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=11.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBIC bix2 ib bix3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=11.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBID bix3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=11.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBIW bp beb bim vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS1 bp bp ps1m1 vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ isolating diode, as Gm1's tail diode
+XMPS1B ps1m1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPS2 bp bp ps2m1 vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMPS2B ps2m1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+
+* BIAS FILTER
+XRF1 bp rf1 vss sky130_fd_pr__res_high_po w=1.41 l=110 $ four 1.41/110 segments, 100 kOhm
+XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po w=1.41 l=110
+XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po w=1.41 l=110
+XRF4 rf3 bpf vss sky130_fd_pr__res_high_po w=1.41 l=110
+XCF1 bpf vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF; with the 5.4 pF of the tail and sink-reference gates it sets tau near 0.65 us
 
 * TAIL AND STEERING
-XMTAIL ps pt vdd vdd sky130_fd_pr__pfet_01v8 w=207 l=2 ad=60.03 as=60.03 pd=414.58 ps=414.58 $ as Gm1
-XMSD nd pc ps ps sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Gm1
-XMSL fl pc ps ps sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as Gm1
-XMSR fr pc ps ps sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as Gm1
-XMND nd nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNT ns nd vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as Gm1
+XMTAIL1 ps bpf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as Gm1, on the filtered gate
+XMTAIL2 ps bpf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMTAIL3 ps bpf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMTAIL4 ps bpf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMSD1 nd vs ps ps sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ at the pair's density, it takes the tail current once ps reaches vs plus one Vsg
+XMSD2 nd vs ps ps sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMSD3 nd vs ps ps sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMSD4 nd vs ps ps sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMND1 nd nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ steered current, four units
+XMND2 nd nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMND3 nd nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMND4 nd nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNT1 ns nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ three units, because the NMOS pair's gm/Id is near 1.3 times the PMOS pair's
+XMNT2 ns nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNT3 ns nd vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* SINK REFERENCE
+* The sinks carry the cascode branch current plus the PMOS pair's share, which the steered
+* current takes away as the common mode rises; the correction is common to both sides.
+XMPK nk bp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as Gm1, on the unfiltered gate so the sinks lead the tail slightly
+XMNK nk nd vss vss sky130_fd_pr__nfet_01v8 w=13.3 l=5 ad=3.857 as=3.857 pd=27.18 ps=27.18 $ a sixth of the steered current, so the sinks give up what the PMOS pair loses
+XMKD nk nk kdm1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one sink unit
+XMKDB kdm1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * PMOS PAIR
-XMPA1 fl inn ps ps sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as Gm1, it sets sigma(Vos2)
-XMPB1 fr inp ps ps sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XMPB2 fr inp ps ps sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XMPA2 fl inn ps ps sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMPA1 fl inn ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ as Gm1
+XMPB1 fr inp ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB2 fr inp ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA2 fl inn ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA3 fl inn ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB3 fr inp ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB4 fr inp ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA4 fl inn ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA5 fl inn ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB5 fr inp ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB6 fr inp ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA6 fl inn ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA7 fl inn ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB7 fr inp ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPB8 fr inp ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPA8 fl inn ps ps sky130_fd_pr__pfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
 * NMOS PAIR
-XMNA1 tl inn ns ns sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as Gm1
-XMNB1 tr inp ns ns sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMNB2 tr inp ns ns sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMNA2 tl inn ns ns sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMNA1 tl inn ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as Gm1
+XMNB1 tr inp ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB2 tr inp ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA2 tl inn ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA3 tl inn ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB3 tr inp ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB4 tr inp ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA4 tl inn ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA5 tl inn ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB5 tr inp ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB6 tr inp ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA6 tl inn ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA7 tl inn ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB7 tr inp ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNB8 tr inp ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNA8 tl inn ns ns sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * TOP MIRROR
-XMTL tl g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Gm1
-XMTR tr g vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCG g vdd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 $ 0.3 pF: makes g the mirror loop's dominant pole; without it the loop peaks at 16 MHz
+XMTL1 tl g vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as Gm1
+XMTL2 tl g vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMTR1 tr g vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMTR2 tr g vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1.4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * CASCODES
-XMCL g pc tl vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ as Gm1
-XMCR pr pc tr vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMCNL g nc fl vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as Gm1
-XMCNR pr nc fr vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDFLN tl vdd sl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on: matches the resistance of Gm1's folding node chopper
+XDFLP tl vss sl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDFRN tr vdd sr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDFRP tr vss sr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCL g pc sl vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMCR pr pc sr vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMCNL g nc fl vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ L=8 for the gain under the output
+XMCNR pr nc fr vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * BOTTOM SINKS
-XMKL1 fl ibs vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=8 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 $ as Gm1
-XMKL2 fl ibs vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=8 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-XMKR1 fr ibs vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=8 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
-XMKR2 fr ibs vss vss sky130_fd_pr__nfet_01v8 w=2.15 l=8 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
+XMKL1 fl nk kl1m1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as Gm1
+XMKL1B kl1m1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKL2 fl nk kl2m1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKL2B kl2m1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKL3 fl nk kl3m1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKL3B kl3m1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKR1 fr nk kr1m1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKR1B kr1m1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKR2 fr nk kr2m1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKR2B kr2m1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKR3 fr nk kr3m1 vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMKR3B kr3m1 nk vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * OUTPUT STEERING
 * Opposite to Gm1: vm while fill is high, dump otherwise.
@@ -131,10 +167,10 @@ CWfr fr vss 5f
 CWps ps vss 5f
 CWns ns vss 5f
 CWnd nd vss 5f
-CWpt pt vss 5f
-CWpc pc vss 5f
-CWnc nc vss 5f
 CWbp bp vss 5f
 CWbpf bpf vss 5f
-CWibs ibs vss 5f
+CWpc pc vss 5f
+CWnc nc vss 5f
+CWnk nk vss 5f
+CWvs vs vss 5f
 .ends
