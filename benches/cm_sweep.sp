@@ -31,7 +31,7 @@ Vdump2 dump2 0 0.78
 * BLOCKS
 Xbias vdd 0 ib_gm1 ib_gm2 ib_out ib_rrl texfill_bias
 Xgm1 vdd 0 inp inn vm1 dump1 corp corn ib_gm1 hi lo lo texfill_gm1
-Xgm2 vdd 0 inp inn vm2 dump2 ib_gm2 hi hi texfill_gm2
+Xgm2 vdd 0 inp inn vm2 dump2 ib_gm2 hi hi lo texfill_gm2
 Xrrl vdd 0 inp inn corp corn ib_rrl hi lo lo hi texfill_rrl
 * The output stage is not needed here; its reference is loaded by an equal diode.
 XMLOAD ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58

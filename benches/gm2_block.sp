@@ -21,7 +21,7 @@ Vlow low 0 0
 * high), held near its own mirror diode level.
 Xbias vdd 0 ib_gm1 ib_gm2 ib_out ib_rrl texfill_bias
 Xgm1 vdd 0 inp inn vm1 dump1 corp corn ib_gm1 phi1 phi2 low texfill_gm1
-Xgm2 vdd2 0 inp inn vm dump ib_gm2 bias_en high texfill_gm2
+Xgm2 vdd2 0 inp inn vm dump ib_gm2 bias_en high low texfill_gm2
 Vdd2 vdd2 0 {vdd}
 Vphi1 phi1 0 {vdd}
 Vphi2 phi2 0 0

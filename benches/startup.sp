@@ -34,7 +34,7 @@ Vsense_gm2 ib_gm2 ib_gm2_in 0
 Vsense_out ib_out ib_out_in 0
 Vsense_rrl ib_rrl ib_rrl_in 0
 Xgm1 vdd 0 inp out vm dump corp corn ib_gm1_in phi1 phi2 fill texfill_gm1
-Xgm2 vdd 0 inp out vm dump ib_gm2_in bias_en fill texfill_gm2
+Xgm2 vdd 0 inp out vm dump ib_gm2_in bias_en fill rrl_fast texfill_gm2
 Xout vdd 0 vm out dump ib_out_in texfill_out
 Xrrl vdd 0 inp out corp corn ib_rrl_in phi1 phi2 rrl_fast rrl_reset texfill_rrl
 Cwire_vm vm 0 20f

@@ -1,4 +1,4 @@
-.subckt texfill_gm2 vdd vss inp inn vm dump ib bias_en fill
+.subckt texfill_gm2 vdd vss inp inn vm dump ib bias_en fill rrl_fast
 
 * CONTROL INVERTERS
 XIBEBN beb bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

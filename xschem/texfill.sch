@@ -43,6 +43,7 @@ C {devices/lab_pin.sym} 300 390 0 0 {name=l_xgm2_inn lab=inn}
 C {devices/lab_pin.sym} 300 410 0 0 {name=l_xgm2_ib lab=ib_gm2}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l_xgm2_bias_en lab=bias_en}
 C {devices/lab_pin.sym} 300 450 0 0 {name=l_xgm2_fill lab=fill}
+C {devices/lab_pin.sym} 300 470 0 0 {name=l_xgm2_rrl_fast lab=rrl_fast}
 C {devices/lab_pin.sym} 500 330 2 0 {name=l_xgm2_vm lab=vm}
 C {devices/lab_pin.sym} 500 350 2 0 {name=l_xgm2_dump lab=dump}
 C {texfill_out.sym} 800 0 0 0 {name=xout}

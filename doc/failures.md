@@ -27,3 +27,29 @@ Each failure met while designing texfill, with its cause and the fix. Figures ar
 ## Gm2 wake-up
 
 - The glitch bench at tt missed `glitch_improvement` (13.85 dB against 14; off 29.4 mV, on 5.97 mV). With fill-in on, the largest residual after the tone fit was not in the fill-in window but 6 T before it: 4.5 to 4.8 mV, 5 T after `bias_en` rose. Gm2 alone, with its output on a dump load and `bias_en` stepped, showed why: the bias step reaches the bottom sinks through the fast `ibs` diode, but reaches the tail through a 0.14 uA branch (13 nA at idle) that must move the gate of the 207/2 tail device. The sinks led the tail by microseconds, the bottom folding nodes collapsed to 34 mV, the mirror node `g` swung by 300 mV, and Gm2 was still 5 % from its final state 5 us after the step, past the start of the window. When `bias_en` fell, the folding nodes ran up to the rail. Fix: in Gm2 the tail and cascode-gate branches carry 7 x Gm1's current, each made of seven fingers of Gm1's devices (a single wide device falls in another width bin of the kit's model and moved the tail current by 60 %). The core now settles in 3.6 us (new figure `core_settle_ns` of the Gm2 block bench, tt, schematic), inside the 11 T (4.3 us) that `bias_en` leads the window, and the pre-window residual fell under 0.2 mV (glitch bench with fill-in on, tt, 380 to 460 us). The sinks still lead: in the same block bench the bottom folding node dips from 154 to 42 mV for about 1 us after the step before it settles at 293 mV. The cost is about 1.7 uA while Gm2 is at full bias, 13 T of every 64 T. The glitch bench at tt then gave 15.7 dB (off 28.3 mV, on 4.62 mV) in the whole sign-off run (schematic). The largest residual left with fill-in on sits at the make of the new phase inside the window: Gm1's input chopper kicks the shared inputs, which Gm2 sees.
+
+## Corners and mismatch on the revised input stages
+
+- The PMOS tails could not run in strong inversion. At gm/Id near 5 the tail's Vdsat is about 0.3 V, which is all the room that ss_cold leaves between the supply and the PMOS pair's source at 0.4 V in. The tails stay in weak inversion (four 40/4 units at gm/Id near 17, Vdsat under 80 mV) under a steering reference that sits one pair Vsg and about 0.17 V under vdd. Even so, at ss_cold the PMOS pair tops out near 0.61 V and the NMOS pair needs about 0.68 V, so the tail margin in the common-mode sweep is 36 mV there against the 100 mV the review asked for, while gm holds within 8.7 % (cm_sweep, ss_cold, schematic).
+- eps between Gm1 and Gm2 came to sigma 1.47 % (worst of 8 at tt -3.04 %) against the 0.5 % of the plan (gm2_block, 8 fixed-seed samples, schematic). The tail-current ratio alone had sigma 1.38 %, split into the bias block's outputs (0.42 %), the NMOS mirrors (0.63 %) and the PMOS diode and tail (1.0 %). Stacking two long devices in series did not average their mismatch as hoped, because the saturated upper device sets the current. The weak-inversion tail that the headroom forces is the largest term. This is the first attempt; eps stays open.
+- A 2 mV offset on one top-mirror device moved gm by 1.5 %, so the mirror's gain mismatch also enters eps. In Gm1 it alternates with the mirror chopper, in Gm2 it stays.
+- Gm2's sinks lagged its tail after the bias step, and the bottom folding node ran up to 1.35 to 1.6 V, so the core took 4.6 to 8.3 us to settle against the 11 T (4.3 us) lead. The sinks' reference now sits on the unfiltered node, so the sinks lead slightly, and the filter capacitor shrank to 1 pF (the tail and sink-reference gates add about 5.4 pF, tau near 0.65 us). The core settles in 4.15 us at tt (gm2_block, schematic).
+- Gm1's folding-node chopper adds switch resistance in the top folding paths that Gm2 did not have, which gave +0.70 % of eps at ss_cold. Gm2 now has always-on switches of the same size there, and eps at ss_cold fell to -0.19 %.
+- The cascode-gate branch collapsed: 0.5 uA into a 0.42/20 diode put pc at 0.15 V. It now carries 0.2 uA into a 0.5/10 diode.
+- A1 at ff_hot was set by the PMOS pair's drain resistance at L = 0.5 (about 4 MOhm), and the NMOS cascode did nothing for it. Stacked sinks (two 3/12 in series) took A1 from 90.0 to 91.3 dB.
+- A first nulling loop for Gm2's offset switched its transconductor off and on, which dumped about 2.7 fC into the integrator at every window, worth about 10 mV of offset, and its integrator's level at the operating point was set by leakage. It was taken out. A loop slow enough for the 79 kHz tone (a few hertz) needs tens of picofarads and leakage in picoamperes, and it could not settle inside a 0.6 ms run. Without it sigma(Vos2) is 0.557 mV over 8 samples at tt against the 0.45 mV target, and offset_mismatch is 28.7 uV worst of 8, under its 50 uV limit (residual, tt, schematic).
+- Every bias_en edge puts a spike of about 0.85 mV on the output, 3.6 T after bias_en rises, in every sample. Gm2's bottom folding node swings 0.49 to 0.63 to 0.29 V during the bias step and couples through the pair's gate-drain capacitance into inn, which is the output. Driving Gm2 from separate inputs removed it. The spike is about half of the fill-on glitch peak at ss_cold and ff_hot, where glitch_improvement still has more than 6 dB of margin. It is not fixed yet.
+- In the bias block, the start-up current drifted from 0.65 to 0.70 uA with every node settled under trapezoidal integration; the bias bench uses gear integration.
+
+## Gm1 layout
+
+- Magic's MOS generator resets the box to the origin before it draws, so every device landed at 0,0. Each device size is now drawn once in its own cell and placed with getcell.
+- The MIM capacitor beside the metal3 bus failed capm.11 and capm.2b_a. The vdd spine keeps 1.5 um from the others. The current Gm1 has no MIM capacitor on g, so the script draws none.
+- LU.3 (no diffusion more than 15 um from a tap) failed on the 40 um and 35 um PMOS fingers. Columns of n-taps in the pair and tail rows fixed it.
+- Control tracks crossing signal spines in the bus, and Magic's coupling between the nearest tracks of one row's two channels, made the coupling of g to p1b twice that to p2b (0.68 against 0.35 fF) and of inn to p1t six times that to p2t. The control spines are now placed first, and a supply track lies next to each row. The coupling of every signal net to the two phases now differs by 0.01 fF at most.
+- With ABBA on both halves of a pair row only device A's drain faced the dummies and the tap column, and corp carried 14 fF more to ps than corn did. The rows are now ABBA...BAAB.
+- With extraction the mirror pole falls from 13.0 to 9.6 MHz and pm_gm1 at ff_hot from 60.7 to 57.0 degrees, 2 degrees above the limit.
+
+## Start-up testbench
+
+- The start-up row passed with a dead bias: settle_us was measured against the run's own final current and clamped at 0, so a core that never started read 0 us. The testbench now takes the live current from the operating point at that corner, gives no figure unless it lies between 0.5 and 2 uA, loads the references with the real blocks, and runs supply ramps of 1 us, 100 us and 1 ms and a start from the zero-current state. With the start-up kick device's gate on vss, the operating point still finds the live state, but every transient stays at a few picoamperes, and the row reads 200 us at every corner.
