@@ -85,11 +85,11 @@ foreach cm 0.4 0.5 0.6 0.7 0.8
   let m2_ua = -1e6 * (@m.xgm2.xmtl1.msky130_fd_pr__pfet_01v8[id] + @m.xgm2.xmtl2.msky130_fd_pr__pfet_01v8[id])
   let vgm2_mv = 1000 * v(xgm2.g)
   * Gm3
-  let g3 = @m.xrrl.xmn1.msky130_fd_pr__nfet_01v8[gm] + @m.xrrl.xmp1.msky130_fd_pr__pfet_01v8[gm]
+  let g3 = @m.xrrl.xmn1a.msky130_fd_pr__nfet_01v8[gm] + @m.xrrl.xmn1b.msky130_fd_pr__nfet_01v8[gm] + @m.xrrl.xmn1c.msky130_fd_pr__nfet_01v8[gm] + @m.xrrl.xmn1d.msky130_fd_pr__nfet_01v8[gm] + @m.xrrl.xmp1a.msky130_fd_pr__pfet_01v8[gm] + @m.xrrl.xmp1b.msky130_fd_pr__pfet_01v8[gm] + @m.xrrl.xmp1c.msky130_fd_pr__pfet_01v8[gm] + @m.xrrl.xmp1d.msky130_fd_pr__pfet_01v8[gm] + @m.xrrl.xmp1e.msky130_fd_pr__pfet_01v8[gm] + @m.xrrl.xmp1f.msky130_fd_pr__pfet_01v8[gm] + @m.xrrl.xmp1g.msky130_fd_pr__pfet_01v8[gm] + @m.xrrl.xmp1h.msky130_fd_pr__pfet_01v8[gm]
   let g3_ns = 1e9 * g3
-  let pt3_na = 1e9 * abs(@m.xrrl.xmpt.msky130_fd_pr__pfet_01v8[id])
-  let nt3_na = 1e9 * abs(@m.xrrl.xmnt.msky130_fd_pr__nfet_01v8[id]) + 1e9 * abs(@m.xrrl.xmnsm.msky130_fd_pr__nfet_01v8[id])
-  let ph3_mv = 1000 * (abs(@m.xrrl.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrrl.xmpt.msky130_fd_pr__pfet_01v8[vdsat]))
+  let pt3_na = 1e9 * abs(@m.xrrl.xmpt1.msky130_fd_pr__pfet_01v8[id] + @m.xrrl.xmpt2.msky130_fd_pr__pfet_01v8[id])
+  let nt3_na = 1e9 * abs(@m.xrrl.xmnt.msky130_fd_pr__nfet_01v8[id])
+  let ph3_mv = 1000 * (abs(@m.xrrl.xmpt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrrl.xmpt1.msky130_fd_pr__pfet_01v8[vdsat]))
   let nh3_mv = 1000 * (abs(@m.xrrl.xmnt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrrl.xmnt.msky130_fd_pr__nfet_01v8[vdsat]))
   echo "cm $cm gm1 gm_us $&g1_us ptail_ua $&pt1_ua ptail_room_mv $&ph1_mv ntail_ua $&nt1_ua ntail_room_mv $&nh1_mv"
   echo "cm $cm gm1 sink_ua $&k1_ua cascode_ua $&c1_ua mirror_ua $&m1_ua g_mv $&vgm1_mv"
