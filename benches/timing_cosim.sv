@@ -12,6 +12,7 @@ module timing_cosim (
     .rst_n    (controls[2]),
     .fill_en  (controls[1]),
     .chop_en  (controls[0]),
+    .rrl_rearm(1'b0),
     .phi1     (timing[5]),
     .phi2     (timing[4]),
     .fill     (timing[3]),

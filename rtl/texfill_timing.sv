@@ -6,6 +6,7 @@ module texfill_timing (
   input  logic rst_n,      // asynchronous, active low
   input  logic fill_en,    // low holds fill and bias_en low
   input  logic chop_en,    // low holds phi1 high
+  input  logic rrl_rearm,  // a rising edge restarts the fast ripple loop
   output logic phi1,
   output logic phi2,
   output logic fill,
@@ -24,6 +25,8 @@ module texfill_timing (
   logic       opened;       // count has just wrapped to 0
   logic       phase;        // 0 while phi1 is the active phase
   logic       phase_next;   // phase as seen on the falling edge
+  logic [2:0] rearm_sync;   // two flops against metastability, one for the edge
+  logic       rearm;
 
   // HALF-PERIOD COUNTER
   // The posedge that wraps count to 0 opens a fill-in window.
@@ -38,6 +41,8 @@ module texfill_timing (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
+      transitions <= '0;
+    else if (rearm)
       transitions <= '0;
     else if (count == HALF_PERIOD - 1 && transitions != FAST_TRANSITIONS)
       transitions <= transitions + 1'b1;
@@ -72,14 +77,24 @@ module texfill_timing (
 
   // RIPPLE LOOP START-UP
   // rrl_fast falls in the middle of a half-period, where the integrator's own offset
-  // triangle crosses its mean.
+  // triangle crosses its mean. After a change of the input common mode the user can
+  // re-arm the fast loop. It then runs another 14 transitions from the integrator's
+  // present state, and the choppers and rrl_reset are left alone.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rearm_sync <= '0;
+    else        rearm_sync <= {rearm_sync[1:0], rrl_rearm};
+
+  assign rearm = rearm_sync[1] && !rearm_sync[2];
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       rrl_fast  <= 1'b1;
       rrl_reset <= 1'b1;
     end else begin
       rrl_reset <= 1'b0;
-      if (transitions == FAST_TRANSITIONS && count == FAST_TAIL - 1)
+      if (rearm)
+        rrl_fast <= 1'b1;
+      else if (transitions == FAST_TRANSITIONS && count == FAST_TAIL - 1)
         rrl_fast <= 1'b0;
     end
 

@@ -53,3 +53,10 @@ Each failure met while designing texfill, with its cause and the fix. Figures ar
 ## Start-up testbench
 
 - The start-up row passed with a dead bias: settle_us was measured against the run's own final current and clamped at 0, so a core that never started read 0 us. The testbench now takes the live current from the operating point at that corner, gives no figure unless it lies between 0.5 and 2 uA, loads the references with the real blocks, and runs supply ramps of 1 us, 100 us and 1 ms and a start from the zero-current state. With the start-up kick device's gate on vss, the operating point still finds the live state, but every transient stays at a few picoamperes, and the row reads 200 us at every corner.
+
+## Ripple-reduction loop
+
+- The first loop lost its integrator gain at the demodulator. It swapped Gm3's high-impedance outputs, with about 50 fF of CMFB gates and drains, between the two integration capacitors, so each transition recharged that capacitance by the full integrator voltage and the gain fell near 35. One mismatch sample kept a 100 uV square wave at FCH. The demodulator now sits at Gm3's low-impedance cascode sources behind small cascodes, and the CMFB senses the capacitors through followers. The integrator gain with the choppers running is 9897 at tt (``rrl_block``, schematic).
+- With the correction following Cint, the fast loop bent Gm3's offset ramps on Cint, and the release of rrl_fast in the middle of a half-period left 18 uV at the input for each millivolt of Gm3 offset. GmRRL now reads Cint through a ping-pong sample-and-hold that changes only at the transitions, so the ramps are straight and their mean lies at the release.
+- After the release, Gm3's bias decays over a few microseconds, and at part of its fast gm its offset kept integrating past the mean of its ramp. The demodulator is now held open for about 5 us after rrl_fast falls.
+- A 0.3 uA GmRRL puts about 110 nA a side of common-mode current into Gm1's folding nodes. Gm1's folding cascodes lost current, and with it their pole, and pm_gm1 fell to 53 deg at ff_hot (pm, schematic). Two separate degenerated sinks now take that current out of corp and corn again. A resistor pair from corp to corn did the same but moved the nominal offset by 5 uV at ss_cold.
