@@ -60,4 +60,4 @@ Each failure met while designing texfill, with its cause and the fix. Figures ar
 - With the correction following Cint, the fast loop bent Gm3's offset ramps on Cint, and the release of rrl_fast in the middle of a half-period left 18 uV at the input for each millivolt of Gm3 offset. GmRRL now reads Cint through a ping-pong sample-and-hold that changes only at the transitions, so the ramps are straight and their mean lies at the release.
 - After the release, Gm3's bias decays over a few microseconds, and at part of its fast gm its offset kept integrating past the mean of its ramp. The demodulator is now held open for about 5 us after rrl_fast falls.
 - A 0.3 uA GmRRL puts about 110 nA a side of common-mode current into Gm1's folding nodes. Gm1's folding cascodes lost current, and with it their pole, and pm_gm1 fell to 53 deg at ff_hot (pm, schematic). Two separate degenerated sinks now take that current out of corp and corn again. A resistor pair from corp to corn did the same but moved the nominal offset by 5 uV at ss_cold.
-- After a step of the input from 0.4 to 0.8 V, Gm1 hands over from its PMOS pair to its NMOS pair, whose offset is another, and the integrator holds the old correction. In the second of two fixed-seed samples at tt the ripple stayed at 76 and 74 uVrms for the 0.6 ms that the run went on after the step, and the integrator moved by 0.02 mV in that time (``rrl_cmstep``, schematic with extracted Gm1). With the slow loop's 7.9 ms time constant it would stay over 50 uVrms for about 3 ms more. The timing generator now has an input ``rrl_rearm`` that runs the fast loop for another 14 transitions from the integrator's present state. With the re-arm the same samples gave 3.5 and 5.3 uVrms in the windows after the step, and the first sample 70 and 24.7 uVrms, so the ripple is under 50 uVrms once the re-armed fast mode has ended, 0.4 ms after the step.
+- After a step of the input from 0.4 to 0.8 V, Gm1 hands over from its PMOS pair to its NMOS pair, whose offset is another, and the integrator holds the old correction. In the second of two fixed-seed samples at tt the ripple stayed at 76 and 74 uVrms for the 0.6 ms that the run went on after the step, and the integrator moved by 0.02 mV in that time (``rrl_cmstep``, schematic with extracted Gm1). With the slow loop's 7.9 ms time constant it would stay over 50 uVrms for about 3 ms more. The timing generator now has an input ``rrl_rearm`` that runs the fast loop for another 14 transitions from the integrator's present state. With the re-arm the same samples gave 3.5 and 5.3 uVrms in the windows after the step, and the first sample 70 and 24.7 uVrms, so the ripple is under 50 uVrms once the re-armed fast mode has ended, 0.4 ms after the step. Each release of the fast loop leaves its own small error, and the first sample settled at 24.7 uVrms after the re-arm where it had 7.0 uVrms without one.
