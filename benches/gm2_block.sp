@@ -29,10 +29,6 @@ Vvm1 vm1 0 dc {vdd-1.0} ac 0
 Vdump1 dump1 0 {vdd-1.0}
 Vvm vm 0 dc {vdd-1.0} ac 0
 Vdump dump 0 {vdd-1.0}
-* The nulling loop needs many windows, so its hold nodes are tied to dump and the figures
-* are those of the core with the correction at zero.
-Vhold_fast xgm2.hf dump 0
-Vhold_slow xgm2.hr dump 0
 Icorp vdd corp 50n
 Icorn vdd corn 50n
 XMLOAD_OUT ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

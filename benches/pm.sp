@@ -11,9 +11,6 @@ Vfill fill 0 {holding*vdd}
 Vbias_en bias_en 0 {holding*vdd}
 Vrrl_fast rrl_fast 0 0
 Vrrl_reset rrl_reset 0 {vdd}
-* Gm2's nulling loop needs many windows, so its hold nodes are tied to dump.
-Vhold_fast xamp.xgm2.hf xamp.dump 0
-Vhold_slow xamp.xgm2.hr xamp.dump 0
 
 * SOURCES
 Vdd vdd 0 {vdd}

@@ -37,7 +37,7 @@ Each failure met while designing texfill, with its cause and the fix. Figures ar
 - Gm1's folding-node chopper adds switch resistance in the top folding paths that Gm2 did not have, which gave +0.70 % of eps at ss_cold. Gm2 now has always-on switches of the same size there, and eps at ss_cold fell to -0.19 %.
 - The cascode-gate branch collapsed: 0.5 uA into a 0.42/20 diode put pc at 0.15 V. It now carries 0.2 uA into a 0.5/10 diode.
 - A1 at ff_hot was set by the PMOS pair's drain resistance at L = 0.5 (about 4 MOhm), and the NMOS cascode did nothing for it. Stacked sinks (two 3/12 in series) took A1 from 90.0 to 91.3 dB.
-- A first nulling loop for Gm2's offset switched its transconductor off and on, which dumped about 2.7 fC into the integrator at every window, worth about 10 mV of offset, and its integrator's level at the operating point was set by leakage. It was taken out. A loop slow enough for the 79 kHz tone (a few hertz) needs tens of picofarads and leakage in picoamperes, and it could not settle inside a 0.6 ms run. Without it the Gm2 block bench first read sigma(Vos2) = 0.557 mV over 8 samples at tt, and offset_mismatch was 28.7 uV worst of 8 (residual, tt, schematic). Neither held. A later run of the same bench on the same loop-free Gm2 gave 1.32 mV, and after the ripple loop was revised the residual bench gave 8.9 to 65.8 uV over the 8 samples, three of them near or over 50 uV, which fits about 1.3 mV. The mismatch draw changes with every change of the netlist, so a figure from 8 samples that sits near its limit is not a margin. Sizing alone was the first attempt at this row, and the nulling loop below is the one that holds it.
+- A first nulling loop for Gm2's offset switched its transconductor off and on, which dumped about 2.7 fC into the integrator at every window, worth about 10 mV of offset, and its integrator's level at the operating point was set by leakage. It was taken out. A loop slow enough for the 79 kHz tone (a few hertz) needs tens of picofarads and leakage in picoamperes, and it could not settle inside a 0.6 ms run. Without it the Gm2 block bench first read sigma(Vos2) = 0.557 mV over 8 samples at tt, and offset_mismatch was 28.7 uV worst of 8 (residual, tt, schematic). Neither held. A later run of the same bench on the same loop-free Gm2 gave 1.32 mV, and after the ripple loop was revised the residual bench gave 8.9 to 65.8 uV over the 8 samples, three of them near or over 50 uV, which fits about 1.3 mV. The mismatch draw changes with every change of the netlist, so a figure from 8 samples that sits near its limit is not a margin. Sizing alone was the first attempt at this row, and the attempts that followed are under Gm2 offset nulling.
 - Every bias_en edge puts a spike of about 0.85 mV on the output, 3.6 T after bias_en rises, in every sample. Gm2's bottom folding node swings 0.49 to 0.63 to 0.29 V during the bias step and couples through the pair's gate-drain capacitance into inn, which is the output. Driving Gm2 from separate inputs removed it. The spike is about half of the fill-on glitch peak at ss_cold and ff_hot, where glitch_improvement still has more than 6 dB of margin. It is not fixed yet.
 - In the bias block, the start-up current drifted from 0.65 to 0.70 uA with every node settled under trapezoidal integration; the bias bench uses gear integration.
 
@@ -52,12 +52,15 @@ Each failure met while designing texfill, with its cause and the fix. Figures ar
 
 ## Gm2 offset nulling
 
-- The second nulling loop sensed Gm2 at its idle bias in slow mode, through a 5.1 MOhm and 3.6 pF lowpass and a transconductor of about 20 pA. Gm2's offset at idle is not its offset at full bias, and the slow mode settled 323 to 363 uV away from the fast null, with window errors from -548 to 156 uV over tt, ss_cold and ff_hot (gm2_null, schematic). The loop was rebuilt: Gm2 is now sensed only at full bias, in a slot at the end of the lead, and its output current is integrated as charge.
-- A slow path made of a second, small correction pair on its own hold node, which pr charged directly, gave a slow bandwidth near 390 Hz instead of some 50 Hz. Beyond the pair's current, pr's own capacitance (some 40 fF) shares charge with the hold node each time the slot opens, which acts as a leak of Cpr (Vhold - Vdump) per window and caps the slow loop's DC gain near gm_slow Ts / Cpr, about 1 for the 30 nS that a slow loop of some 30 Hz allows with on-chip capacitors. The slow node now sits at the input of an integrating amplifier that holds it on dump, and the amplifier's output moves the correction pair's reference gate through an 18 fF to 2 pF divider.
-- The first slot delay discharged 80 fF with about 30 nA from eight 0.42/15 devices on ib. At ss_cold the slot never opened: dn was still at 0.55 V when the window came, the loop never sensed, hf kept its leakage level from the operating point, and the residual offset was 265 uV (residual, ss_cold, schematic). A 0.2 uA source of 1/20 devices on a 0.31 pF capacitor opened the slot at 7.6, 4.5 and 2.7 T at ss_cold, tt and ff_hot, too early at ff_hot, where Gm2 is still settling. The delay is now an RC of 2.7 MOhm high-resistance poly and 0.72 pF, which opens the slot at 8.6, 7.2 and 6.2 T.
-- With the fast mode tied to rrl_fast, the fast loop nulled Gm2 at the input error that the ripple loop's fast mode leaves, which with mismatch reached -730 uV. When rrl_fast fell that error went to about -10 uV within one window, but the 27 Hz slow loop could not follow inside the run, so Gm2 kept pulling the output toward the old error in every window. The residual offset of one mismatch sample rose to 44.1 uV (residual, tt, sample 3, schematic). The fast mode now lasts some five windows past the fall of rrl_fast (five at tt), counted by a charge-sharing divider on the fill pulses, and the 8 samples gave 0.61 to 4.38 uV.
-- With the fast hold capacitor at 5.4 pF the fast loop at ss_cold took all 14 fast windows to come out of saturation, because the operating point leaves hf about 230 mV from dump (set by switch leakage) and the slot there is only 2.4 T long. The residual offset at ss_cold was 29.3 uV against 19.1 uV without the loop. The capacitor is now 3.6 pF, and ss_cold gives 0.03 uV with the longer fast mode.
-- At ff_hot the fast mode lasted 15 windows past rrl_fast instead of 5, because the off-state leakage of the 0.42/0.15 pull-up on the divider's node q refilled it between windows. With a little more leakage the loop would never have left fast mode. The pull-up is now two 0.42/1 devices in series, and the fast mode lasts 5, 5 and 6 windows at tt, ss_cold and ff_hot (gm2_null, schematic).
+`offset_mismatch` is held by Gm2's offset (D x Vos2 in the fill windows), and three attempts have not closed it in the product. The first was sizing alone with a first loop that was taken out (see above). The second sensed Gm2 at idle bias through a 20 pA transconductor. The third, a charge-domain loop with a sense slot at the end of each lead, met the row on the schematic and was not taken into the product, for the reasons in its last note below. Its netlist stays on the branch `work_gm2`.
+
+- Second attempt. The loop sensed Gm2 at its idle bias in slow mode, through a 5.1 MOhm and 3.6 pF lowpass and a transconductor of about 20 pA. Gm2's offset at idle is not its offset at full bias, and the slow mode settled 323 to 363 uV away from the fast null, with window errors from -548 to 156 uV over tt, ss_cold and ff_hot (gm2_null, schematic). The third attempt senses Gm2 only at full bias, in a slot at the end of the lead, and integrates its output current as charge. The notes below are from the third attempt.
+- A slow path made of a second, small correction pair on its own hold node, which pr charged directly, gave a slow bandwidth near 390 Hz instead of some 50 Hz. Beyond the pair's current, pr's own capacitance (some 40 fF) shares charge with the hold node each time the slot opens, which acts as a leak of Cpr (Vhold - Vdump) per window and caps the slow loop's DC gain near gm_slow Ts / Cpr, about 1 for the 30 nS that a slow loop of some 30 Hz allows with on-chip capacitors. The slow node was moved at the input of an integrating amplifier that holds it on dump, and the amplifier's output moves the correction pair's reference gate through an 18 fF to 2 pF divider.
+- The first slot delay discharged 80 fF with about 30 nA from eight 0.42/15 devices on ib. At ss_cold the slot never opened: dn was still at 0.55 V when the window came, the loop never sensed, hf kept its leakage level from the operating point, and the residual offset was 265 uV (residual, ss_cold, schematic). A 0.2 uA source of 1/20 devices on a 0.31 pF capacitor opened the slot at 7.6, 4.5 and 2.7 T at ss_cold, tt and ff_hot, too early at ff_hot, where Gm2 is still settling. The delay became an RC of 2.7 MOhm high-resistance poly and 0.72 pF, which opens the slot at 8.6, 7.2 and 6.2 T.
+- With the fast mode tied to rrl_fast, the fast loop nulled Gm2 at the input error that the ripple loop's fast mode leaves, which with mismatch reached -730 uV. When rrl_fast fell that error went to about -10 uV within one window, but the 27 Hz slow loop could not follow inside the run, so Gm2 kept pulling the output toward the old error in every window. The residual offset of one mismatch sample rose to 44.1 uV (residual, tt, sample 3, schematic). The fast mode was extended to some five windows past the fall of rrl_fast (five at tt), counted by a charge-sharing divider on the fill pulses, and the 8 samples gave 0.61 to 4.38 uV.
+- With the fast hold capacitor at 5.4 pF the fast loop at ss_cold took all 14 fast windows to come out of saturation, because the operating point leaves hf about 230 mV from dump (set by switch leakage) and the slot there is only 2.4 T long. The residual offset at ss_cold was 29.3 uV against 19.1 uV without the loop. The capacitor became 3.6 pF, and ss_cold gives 0.03 uV with the longer fast mode.
+- At ff_hot the fast mode lasted 15 windows past rrl_fast instead of 5, because the off-state leakage of the 0.42/0.15 pull-up on the divider's node q refilled it between windows. With a little more leakage the loop would never have left fast mode. The pull-up became two 0.42/1 devices in series, and the fast mode lasts 5, 5 and 6 windows at tt, ss_cold and ff_hot (gm2_null, schematic).
+- Result of the third attempt. The residual bench over the 8 fixed-seed samples at tt gave 0.39 to 9.79 uV of offset and 0.67 to 15.8 uVrms of ripple (``signoff sim signoff/texfill.toml residual --samples 8``, Gm1 extracted), where the same netlist without the loop gave 8.96 to 65.7 uV. It was not taken, for three reasons. Every whole-circuit run became about three times slower (a residual run 11 to 13 minutes, a glitch run over 50 minutes on one core, where it took 16), so CI would have taken well over an hour, and no glitch run finished inside its time-out. The fast mode samples the buffer's tracking error at 2 FCH, where a 79 kHz tone with its 15 mV error aliases to 1 kHz, inside the fast loop's bandwidth. By estimate the fast null then carries up to the tone's error into every window while it runs, which lands in the glitch bench's 0.4 to 0.9 ms (the fast mode ends 0.49 ms after reset at tt and 0.52 ms at ff_hot), and at the change to slow mode it keeps a null up to the tone's error, far outside the slow loop's range, which would leave hundreds of microvolts of offset with a tone present at power-up. In slow mode the same alias, at 40.5 Hz of loop bandwidth, moves the correction by about 0.6 mV, near 19 uV at the output and the whole IMD budget. A loop that keeps this approach needs its fast mode kept away from the signal (or none), and about ten times less slow-loop gain at the same range.
 
 ## Start-up testbench
 
