@@ -14,26 +14,35 @@ texfill is a chopper-stabilised amplifier for SKY130 built on the relaxed fill-i
 
 ## Results
 
-Every figure below is from ngspice on the schematic (kit transistors with estimated wire loads, no layout), from one whole sign-off run, `signoff run signoff/texfill.toml`, of this netlist on 2026-12-22. The corners are tt (1.8 V, 27 C, 0.6 V common mode), ss_cold (1.7 V, -40 C, 0.8 V) and ff_hot (1.9 V, 85 C, 0.4 V); the mismatch rows take 8 samples at tt. The noise figure is an estimate from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. Nothing here is from the model or from an extracted layout: neither exists yet.
+Every figure below is from ngspice in one whole sign-off run, `signoff run signoff/texfill.toml`, of commit 8ea210a in `.ci/run` on a clean clone. Gm1 is simulated from its drawn layout with extracted capacitance, and the other blocks from their netlists (kit transistors with estimated wire loads). The corners are tt (1.8 V, 27 C, 0.6 V common mode), ss_cold (1.7 V, -40 C, 0.8 V) and ff_hot (1.9 V, 85 C, 0.4 V), and the mismatch rows take 8 fixed-seed samples at tt. The noise figure is from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. No figure here is from the model, which is not built yet.
 
-| Row | Bench | Figure at tt | Other corners | Limit | Met |
+| Row | Bench | tt | ss_cold | ff_hot | Limit | Met |
+|---|---|---|---|---|---|---|
+| `buffer_typical`, `buffer` | buffer | 214.7 uVrms | 293.9 | 174.4 | at most 500 uVrms | yes |
+| `supply_current` | buffer | 39.9 uA | | | at most 50 uA at tt | yes |
+| `noise` | noise | 40.6 nV/rtHz | 53.1 | 37.1 | at most 60 nV/rtHz | yes |
+| `offset` | residual | 1.55 uV | 0.06 | 1.40 | at most 50 uV | yes |
+| `offset_mismatch` | residual | worst 65.7 uV of 8 (8.96 to 65.7) | | | at most 50 uV | no, 2 samples over |
+| `ripple` | residual | 0.60 uVrms | 0.72 | 0.48 | at most 50 uVrms | yes |
+| `ripple_mismatch` | residual | worst 27.4 uVrms of 8 | | | at most 50 uVrms | yes |
+| `glitch_improvement` | glitch | 21.9 dB (off 44.2 mV, on 3.56 mV) | 23.4 | 21.3 | at least 14 dB | yes |
+| `pm_gm1` | pm | 65.0 deg | 71.4 | 58.0 | at least 55 deg | yes |
+| `pm_gm2` | pm | 68.7 deg | 76.8 | 62.2 | at least 55 deg | yes |
+| `startup` | startup | 5.39 us | 6.33 | 4.49 | at most 50 us | yes |
+| `imd`, `imd_improvement`, `model_agreement` | model, glitch | not built | | | | pending |
+| `logic_bench`, `logic_reset`, `flow_*` | logic, flow | not built | | | | pending |
+
+Rows of our own, each kept for a case of the design review:
+
+| Row | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| `buffer_typical` | buffer | 217.9 uVrms | | at most 500 uVrms | yes |
-| `buffer` | buffer | 217.9 uVrms | ss_cold 360.5, ff_hot 144.0 | at most 500 uVrms | yes, at every corner |
-| `supply_current` | buffer | 35.2 uA | | at most 50 uA | yes |
-| `noise` | noise | 55.0 nV/rtHz | ss_cold 92.3, ff_hot 43.1 | at most 60 nV/rtHz | at tt and ff_hot; missed at ss_cold |
-| `offset` | residual | 0.86 uV | ss_cold 19.1, ff_hot 1.29 | at most 50 uV | yes, at every corner |
-| `offset_mismatch` | residual | worst 76.4 uV of 8 samples | | at most 50 uV | no, 1 sample over |
-| `ripple` | residual | 0.68 uVrms | ss_cold 0.80, ff_hot 0.013 | at most 50 uVrms | yes, at every corner |
-| `ripple_mismatch` | residual | worst 121.6 uVrms of 8 samples | | at most 50 uVrms | no, 2 samples over |
-| `glitch_improvement` | glitch | 15.7 dB (off 28.3 mV, on 4.62 mV) | ss_cold 3.65, ff_hot 18.3 | at least 14 dB | at tt and ff_hot; missed at ss_cold |
-| `pm_gm1` | pm | 70.9 deg | ss_cold 78.0, ff_hot 56.8 | at least 55 deg | yes, at every corner |
-| `pm_gm2` | pm | 72.0 deg | ss_cold 81.3, ff_hot 59.2 | at least 55 deg | yes, at every corner |
-| `startup` | startup | 0 us | ss_cold 0, ff_hot 0 | at most 50 us | yes, at every corner |
-| `imd`, `imd_improvement`, `model_agreement` | model, glitch | not built | | | pending |
-| `logic_bench`, `logic_reset`, `flow_*` | logic, flow | not built | | | pending |
+| `rrl_integrator_gain` | rrl_block | 9897 | 7825 | 12270 | at least 4000 |
+| `rrl_range` | rrl_block | 17.9 uV | 23.3 | 15.8 | at most 50 uV |
+| `gm2_core_settle` | gm2_block | 4150 ns | 4123 | 3570 | at most 4297 ns |
+| `gm2_window_gm` | gm2_block | 99.7 % | 98.1 | 99.9 | at least 95 % |
+| `cm_step_ripple` | rrl_cmstep | worst 24.7 uVrms of 2 | | | at most 50 uVrms |
 
-`signoff/pending` lists every row above that is missed or not built, with its reason, and the parts not built yet. The whole run took 19 min 30 s on 8 cores here, and the whole of `.ci/run` on a clean clone (commit 7eeb528, empty HOME) took 1199 s and ended SIGNOFF OPEN; one buffer run at tt (`make sim CORNER=tt`) took 2 min 58 s. `make glitch FILL=off` printed 28320 uV and `make glitch FILL=on` 4624 uV at tt (schematic), within 0.1 % of the paired glitch bench's 28300 and 4624 uV.
+Gm1 alone is signed off by `signoff run signoff/texfill_gm1.toml`: DRC and LVS of the drawn block and the row `gm1_gain` on its extracted netlist, which ended SIGNOFF PASS with A1 from 91.3 dB (ff_hot) to 93.9 dB. `signoff/pending` lists every row above that is missed or not built, with its reason, the parts not built yet and the open design items. The whole of `.ci/run` on that clean clone with an empty HOME took 3155 s (53 min) on 8 cores, of which the main sign-off run took 3104 s. That is well over the 30 minutes we aim for, because a glitch run takes 33 to 41 minutes on one core since the ripple loop was revised. Only a last line of SIGNOFF PASS is signed off, and the whole amplifier ends SIGNOFF OPEN.
 
 ## Set-up
 
@@ -44,23 +53,27 @@ make sim CORNER=tt    # the whole amplifier as a unity-gain buffer, transistors 
 make test             # the tests of the measurement code
 ```
 
-`make glitch FILL=off` and `make glitch FILL=on` each run the 79 kHz, 0.2 V peak tone through 1 kOhm into 10 pF and print the peak output glitch over the last 0.5 ms. `make signoff` runs the whole sign-off.
+Both install the Python packages of `requirements.txt` first. `make glitch FILL=off` and `make glitch FILL=on` each run the 79 kHz, 0.2 V peak tone through 1 kOhm into 10 pF and print the peak output glitch over the last 0.5 ms. `make layout drc lvs pex` draws Gm1 with its choppers in Magic from `layout/texfill_gm1.tcl`, checks DRC and LVS against `circuit/texfill_gm1.spice`, extracts its capacitance and runs the residual and glitch benches on the extracted Gm1 at `CORNER`. The GDS and the extraction stay in `build/`. `make signoff` runs the whole sign-off.
 
-The project needs these tools, which come with the machine image and are not fetched by the Makefile: ngspice 45 with d_cosim and its Icarus bridge (`ivlng`), Icarus Verilog 13, xschem, the SKY130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`. `signoff` is our sign-off tool, and it judges every row of the specification over the corners and mismatch. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs these tools, which come with the machine image and are not fetched by the Makefile: ngspice 45 with d_cosim and its Icarus bridge (`ivlng`), Icarus Verilog 13, xschem, Magic and netgen with the SKY130A PDK under `$PDK_ROOT`, Python 3, and `signoff`. KLayout draws the layout plot and nothing else. `signoff` is our sign-off tool, and it judges every row of the specification over the corners and mismatch, and DRC, LVS and extraction of the drawn Gm1. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
 | Block | File | Ports |
 |---|---|---|
 | Bias | `circuit/texfill_bias.spice` | vdd vss ib_gm1 ib_gm2 ib_out ib_rrl |
-| Gm1 | `circuit/texfill_gm1.spice` | vdd vss inp inn vm dump corp corn ib phi1 phi2 fill |
-| Gm2 | `circuit/texfill_gm2.spice` | vdd vss inp inn vm dump ib bias_en fill |
+| Gm1 | `circuit/texfill_gm1.spice`, drawn in `layout/texfill_gm1.tcl` | vdd vss inp inn vm dump corp corn ib phi1 phi2 fill |
+| Gm2 | `circuit/texfill_gm2.spice` | vdd vss inp inn vm dump ib bias_en fill rrl_fast |
 | Output stage | `circuit/texfill_out.spice` | vdd vss vm out dump ib |
 | RRL | `circuit/texfill_rrl.spice` | vdd vss inp inn corp corn ib phi1 phi2 rrl_fast rrl_reset |
-| Timing generator | `rtl/texfill_timing.sv` | clk rst_n fill_en chop_en, phi1 phi2 fill bias_en rrl_fast rrl_reset |
+| Timing generator | `rtl/texfill_timing.sv` | clk rst_n fill_en chop_en rrl_rearm, phi1 phi2 fill bias_en rrl_fast rrl_reset |
 | Top level | `xschem/texfill.sch` | vdd vss inp inn phi1 phi2 fill bias_en rrl_fast rrl_reset out |
 
-The top level is netlisted in batch by xschem into `build/xschem/texfill.spice`. Every whole-circuit transient runs the timing generator in ngspice's d_cosim with Icarus, and its outputs reach the blocks through bridges with 2 ns edges and the blocks' own inverters. The small-signal benches (`pm`, `noise`) have no clock, so they hold the controls at the levels the generator holds them with `chop_en` low.
+Gm2's `rrl_fast` input is meant for the fast start of an offset-nulling loop, and the present Gm2 leaves it unconnected inside (see the failure notes under Gm2 offset nulling). The top level is netlisted in batch by xschem into `build/xschem/texfill.spice`. Every whole-circuit transient runs the timing generator in ngspice's d_cosim with Icarus, and its outputs reach the blocks through bridges with 2 ns edges and the blocks' own inverters. The small-signal benches (`pm`, `noise`) have no clock, so they hold the controls at the levels the generator holds them with `chop_en` low.
+
+![Gm1 with its choppers, drawn in Magic](doc/img/texfill_gm1_layout.png)
+
+Gm1 is 141 x 292 um. The PMOS and NMOS pairs are common-centroid rows (ABBA...BAAB) with dummies at the ends, and both chopper phases have the same wiring. Only Gm1 is drawn. The other blocks are simulated from their netlists.
 
 ## Timing
 
@@ -74,8 +87,8 @@ T is the clock period, 390.625 ns, and a chop half-period is 64 T (FCH = 20 kHz)
 | new phase rises (make) | T |
 | `fill` and `bias_en` fall | 2 T |
 
-In reset (`rst_n` low) `phi1`, `rrl_fast` and `rrl_reset` are high and the rest low. The first window opens 64 T after reset, and `rrl_fast` falls 32 T after the 14th transition. `fill_en` low holds `fill` and `bias_en` low, and `chop_en` low holds `phi1` high.
+In reset (`rst_n` low) `phi1`, `rrl_fast` and `rrl_reset` are high and the rest low. The first window opens 64 T after reset, and `rrl_fast` falls 32 T after the 14th transition. `fill_en` low holds `fill` and `bias_en` low, and `chop_en` low holds `phi1` high. A rising edge on `rrl_rearm` (two flops synchronise it) raises `rrl_fast` again about 3 T later for another 14 transitions, without a reset of the choppers or the ripple loop's integrator. It is meant for a change of the input common mode, where Gm1 hands over between its PMOS and NMOS pairs.
 
 ## Folders
 
-`circuit/` one block a file, `xschem/` the top level and its symbols, `rtl/` the timing generator, `benches/` the ngspice testbenches and `measure.py`, `signoff/` the sign-off configuration, the locked limits and the pending list, `tests/` the tests of the measurement code, `doc/` the design review table, the failure notes and the review plots in `doc/img/`, which `doc/plot_review.py` generates from the tt run folders of the buffer and residual benches (it needs matplotlib, which nothing else here uses).
+`circuit/` one block a file, `xschem/` the top level and its symbols, `rtl/` the timing generator, `layout/` Gm1's Magic script and its plot script, `benches/` the ngspice testbenches and `measure.py`, `signoff/` the two sign-off configurations (`texfill.toml` for the whole amplifier, `texfill_gm1.toml` for Gm1 alone), their locked limits and the pending list, `tests/` the tests of the measurement code and the planted faults, `doc/` the design review table, the failure notes and the plots in `doc/img/`. `doc/plot_review.py` generates the review plots from the tt run folders of the buffer and residual benches, and `layout/texfill_gm1_png.py` the layout plot with KLayout (each needs matplotlib or KLayout, which nothing else here uses).

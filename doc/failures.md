@@ -54,7 +54,7 @@ Each failure met while designing texfill, with its cause and the fix. Figures ar
 
 `offset_mismatch` is held by Gm2's offset (D x Vos2 in the fill windows), and three attempts have not closed it in the product. The first was sizing alone with a first loop that was taken out (see above). The second sensed Gm2 at idle bias through a 20 pA transconductor. The third, a charge-domain loop with a sense slot at the end of each lead, met the row on the schematic and was not taken into the product, for the reasons in its last note below. Its netlist stays on the branch `work_gm2`.
 
-- Second attempt. The loop sensed Gm2 at its idle bias in slow mode, through a 5.1 MOhm and 3.6 pF lowpass and a transconductor of about 20 pA. Gm2's offset at idle is not its offset at full bias, and the slow mode settled 323 to 363 uV away from the fast null, with window errors from -548 to 156 uV over tt, ss_cold and ff_hot (gm2_null, schematic). The third attempt senses Gm2 only at full bias, in a slot at the end of the lead, and integrates its output current as charge. The notes below are from the third attempt.
+- Second attempt. The loop sensed Gm2 at its idle bias in slow mode, through a 5.1 MOhm and 3.6 pF lowpass and a transconductor of about 20 pA. Gm2's offset at idle is not its offset at full bias, and the slow mode settled 323 to 363 uV away from the fast null, with window errors from -548 to 156 uV over tt, ss_cold and ff_hot (gm2_null, schematic). The third attempt senses Gm2 only at full bias, in a slot at the end of the 11 T bias lead, and integrates its output current as charge. The notes below are from the third attempt.
 - A slow path made of a second, small correction pair on its own hold node, which pr charged directly, gave a slow bandwidth near 390 Hz instead of some 50 Hz. Beyond the pair's current, pr's own capacitance (some 40 fF) shares charge with the hold node each time the slot opens, which acts as a leak of Cpr (Vhold - Vdump) per window and caps the slow loop's DC gain near gm_slow Ts / Cpr, about 1 for the 30 nS that a slow loop of some 30 Hz allows with on-chip capacitors. The slow node was moved at the input of an integrating amplifier that holds it on dump, and the amplifier's output moves the correction pair's reference gate through an 18 fF to 2 pF divider.
 - The first slot delay discharged 80 fF with about 30 nA from eight 0.42/15 devices on ib. At ss_cold the slot never opened: dn was still at 0.55 V when the window came, the loop never sensed, hf kept its leakage level from the operating point, and the residual offset was 265 uV (residual, ss_cold, schematic). A 0.2 uA source of 1/20 devices on a 0.31 pF capacitor opened the slot at 7.6, 4.5 and 2.7 T at ss_cold, tt and ff_hot, too early at ff_hot, where Gm2 is still settling. The delay became an RC of 2.7 MOhm high-resistance poly and 0.72 pF, which opens the slot at 8.6, 7.2 and 6.2 T.
 - With the fast mode tied to rrl_fast, the fast loop nulled Gm2 at the input error that the ripple loop's fast mode leaves, which with mismatch reached -730 uV. When rrl_fast fell that error went to about -10 uV within one window, but the 27 Hz slow loop could not follow inside the run, so Gm2 kept pulling the output toward the old error in every window. The residual offset of one mismatch sample rose to 44.1 uV (residual, tt, sample 3, schematic). The fast mode was extended to some five windows past the fall of rrl_fast (five at tt), counted by a charge-sharing divider on the fill pulses, and the 8 samples gave 0.61 to 4.38 uV.
