@@ -142,7 +142,7 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
    * - 22
      - Cutting the Gm2 mirror term five times takes 0.25 V of degeneration, which leaves ``g`` near 0.29 V at ss_cold.
      - high
-     - Sizing to about 0.8 mV, then a slow nulling loop on Gm2's current in the lead (row 14).
+     - Sizing to about 0.8 mV, then a slow nulling loop on Gm2's current in the bias lead before each window (row 14).
      - sigma(Vos2) from the fixed-seed set of the Gm2 block bench, and ``offset_mismatch``.
      - See row 14.
    * - 23
