@@ -9,6 +9,7 @@ BUILD = build
 NETLIST = $(BUILD)/xschem/texfill.spice
 COSIM = $(BUILD)/rtl/timing_cosim.vvp $(BUILD)/rtl/timing_pair_cosim.vvp
 RTL = rtl/texfill_timing.sv
+LOGIC = $(BUILD)/logic
 XSCHEM_SOURCES = $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 
 fill_en_off = 0
@@ -19,7 +20,7 @@ PIP = python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir 
 GM1_GDS = $(BUILD)/layout/texfill_gm1.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl python sim glitch test signoff clean layout drc lvs pex
+.PHONY: all netlist rtl python sim glitch test signoff clean layout drc lvs pex logic logic-bench flow
 
 all: netlist rtl layout
 
@@ -37,6 +38,25 @@ rtl: $(COSIM)
 $(BUILD)/rtl/%.vvp: benches/%.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
+
+# TIMING GENERATOR BENCHES AND FLOW
+# A bench that stops before its last figure fails here, so that a short run never reads as a pass.
+logic: logic-bench flow
+
+logic-bench: $(LOGIC)/timing_check.vvp $(LOGIC)/timing_reset.vvp
+	@for bench in timing_check:failures timing_reset:unknown_outputs; do \
+		name=$${bench%%:*}; last=$${bench#*:}; \
+		vvp -n $(LOGIC)/$$name.vvp >$(LOGIC)/$$name.log 2>&1 || { cat $(LOGIC)/$$name.log; echo "$$name: vvp failed"; exit 1; }; \
+		grep -v 'finish called' $(LOGIC)/$$name.log; \
+		tail -2 $(LOGIC)/$$name.log | grep -q "^$$last = [0-9]" || { echo "$$name: no $$last figure at the end"; exit 1; }; \
+	done
+
+$(LOGIC)/%.vvp: benches/%.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+flow:
+	bash flow/run_flow.sh
 
 # PYTHON PACKAGES
 python:
