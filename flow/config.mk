@@ -7,7 +7,7 @@ export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # FLOORPLAN
-# The core is far larger than its 60-odd cells need, so that the 11 pins and two met5 straps fit.
+# The core is far larger than its few dozen cells need, so that the 11 pins and two met5 straps fit.
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.3

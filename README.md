@@ -30,7 +30,7 @@ Every figure below is from ngspice in one whole sign-off run, `signoff run signo
 | `pm_gm2` | pm | 68.7 deg | 76.8 | 62.2 | at least 55 deg | yes |
 | `startup` | startup | 5.39 us | 6.33 | 4.49 | at most 50 us | yes |
 | `imd`, `imd_improvement`, `model_agreement` | model, glitch | not built | | | | pending |
-| `logic_bench`, `logic_reset`, `flow_*` | logic, flow | not built | | | | pending |
+| `logic_bench`, `logic_reset`, `flow_*` | logic, flow | not in that run, see the timing generator's checks | | | | |
 
 Rows of our own, each kept for a case of the design review:
 
@@ -51,11 +51,12 @@ Two commands do all the set-up and the main job on a fresh machine of ours:
 ```
 make sim CORNER=tt    # the whole amplifier as a unity-gain buffer, transistors and timing logic
 make test             # the tests of the measurement code
+make logic            # the timing generator's testbenches in Icarus, then its OpenROAD flow
 ```
 
 Both install the Python packages of `requirements.txt` first. `make glitch FILL=off` and `make glitch FILL=on` each run the 79 kHz, 0.2 V peak tone through 1 kOhm into 10 pF and print the peak output glitch over the last 0.5 ms. `make layout drc lvs pex` draws Gm1 with its choppers in Magic from `layout/texfill_gm1.tcl`, checks DRC and LVS against `circuit/texfill_gm1.spice`, extracts its capacitance and runs the residual and glitch benches on the extracted Gm1 at `CORNER`. The GDS and the extraction stay in `build/`. `make signoff` runs the whole sign-off.
 
-The project needs these tools, which come with the machine image and are not fetched by the Makefile: ngspice 45 with d_cosim and its Icarus bridge (`ivlng`), Icarus Verilog 13, xschem, Magic and netgen with the SKY130A PDK under `$PDK_ROOT`, Python 3, and `signoff`. KLayout draws the layout plot and nothing else. `signoff` is our sign-off tool, and it judges every row of the specification over the corners and mismatch, and DRC, LVS and extraction of the drawn Gm1. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs these tools, which come with the machine image and are not fetched by the Makefile: ngspice 45 with d_cosim and its Icarus bridge (`ivlng`), Icarus Verilog 13, xschem, Magic and netgen with the SKY130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, Python 3, and `signoff`. KLayout draws the layout plot and nothing else. `signoff` is our sign-off tool, and it judges every row of the specification over the corners and mismatch, and DRC, LVS and extraction of the drawn Gm1. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -89,6 +90,36 @@ T is the clock period, 390.625 ns, and a chop half-period is 64 T (FCH = 20 kHz)
 
 In reset (`rst_n` low) `phi1`, `rrl_fast` and `rrl_reset` are high and the rest low. The first window opens 64 T after reset, and `rrl_fast` falls 32 T after the 14th transition. `fill_en` low holds `fill` and `bias_en` low, and `chop_en` low holds `phi1` high. A rising edge on `rrl_rearm` (two flops synchronise it) raises `rrl_fast` again about 3 T later for another 14 transitions, without a reset of the choppers or the ripple loop's integrator. It is meant for a change of the input common mode, where Gm1 hands over between its PMOS and NMOS pairs.
 
+## Timing generator checks
+
+We check the generator in Icarus with two testbenches and take it through the stock OpenROAD flow. `make logic-bench` runs the testbenches, and `make logic` runs them and then the flow. The sign-off benches `logic` and `flow` run the same commands.
+
+`benches/timing_check.sv` compares the generator with a model written from the timing table alone. Time 0 is the last rising clock edge before reset is released, and every window opening counts as a transition, whatever `fill_en` and `chop_en` are. The testbench works as follows:
+- Every output is compared with the model half-way between clock edges.
+- Every event of the table is timed at every transition that has steady inputs around it, and the falls of `rrl_reset` and `rrl_fast` and the rise of `rrl_fast` after a re-arm are timed too.
+- An output may change at most once between two samples, and `phi1` and `phi2` must never be high together.
+- A re-arm takes effect on the third rising clock edge after `rrl_rearm` rises.
+- A change of `fill_en` or `chop_en` is given 2 T to reach the outputs that it controls. Those outputs are not compared meanwhile, and must then follow the table with the new setting.
+- A missing edge, a missing fall of `rrl_fast`, too few checked transitions or a run that does not finish counts as a failure.
+
+The run covers 104 half-periods. It holds `rrl_rearm` high past its own fall of `rrl_fast`, re-arms while `rrl_fast` is low and again while it is high, and changes `fill_en` and `chop_en` mid half-period, in the bias lead, inside the window and between break and make. It ends with an asynchronous reset between break and make, released 0.6 T after a rising clock edge.
+
+`benches/timing_reset.sv` starts twelve generators with every register and clock unknown: the clock running, stopped low and stopped high, each with the four settings of `fill_en` and `chop_en`. It asserts `rst_n`, releases it and runs for 70 T, and counts every output sample that is X or Z. A stopped clock starts 3 T after the release.
+
+`flow/run_flow.sh` runs OpenROAD-flow-scripts on sky130hd in `build/flow`, from the RTL to a routed and filled design with `flow/config.mk` and `flow/constraint.sdc`. The flow repairs at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with hold and setup margins of 0.3 ns. Inputs and outputs have 20 % of the period as external delay. `flow/check.tcl` then loads the final database with one corner at a time and the flow's extracted SPEF, applies a 5 % derate (early 0.95, late 1.05) and reports the worst setup and hold slack, recovery and removal included. It fails if a register input or an output is untimed. The paths into the falling-edge register of the chop phases and from it to `phi1` and `phi2` are half-period paths, and they stay timed. `flow/flow_report.py` adds the detailed router's final violation count, or its DRC report where that lists more, to the antenna violations of the final database, and prints the figures.
+
+These figures are from `make logic` on commit 33e9e80 (the RTL in Icarus, and the flow's routed sky130hd layout). `signoff sim signoff/texfill.toml logic` and `signoff sim signoff/texfill.toml flow` printed the same figures. The flow took 70 s on two cores.
+
+| Figure | Value | Limit |
+|---|---|---|
+| `failures` (`logic_bench`) | 0 of 161139 checks, 99 transitions timed | at most 0 |
+| `unknown_outputs` (`logic_reset`) | 0 of 21888 samples | at most 0 |
+| `violations` (`flow_violations`) | 0 | at most 0 |
+| `slack_slow_ns` (`flow_slack_slow`) | 1.4306 ns, hold (setup 114.47 ns) | at least 0 |
+| `slack_fast_ns` (`flow_slack_fast`) | 0.3155 ns, hold (setup 116.03 ns) | at least 0 |
+
+The planted fault `tests/faults/logic_break_make.patch` makes each phase the OR of its two registers, so the make comes before the break. On a copy with it applied the logic bench printed 479 failures. The kit's DRC deck and LVS were not run on the flow's GDS, and no gate-level simulation was run.
+
 ## Folders
 
-`circuit/` one block a file, `xschem/` the top level and its symbols, `rtl/` the timing generator, `layout/` Gm1's Magic script and its plot script, `benches/` the ngspice testbenches and `measure.py`, `signoff/` the two sign-off configurations (`texfill.toml` for the whole amplifier, `texfill_gm1.toml` for Gm1 alone), their locked limits and the pending list, `tests/` the tests of the measurement code and the planted faults, `doc/` the design review table, the failure notes and the plots in `doc/img/`. `doc/plot_review.py` generates the review plots from the tt run folders of the buffer and residual benches, and `layout/texfill_gm1_png.py` the layout plot with KLayout (each needs matplotlib or KLayout, which nothing else here uses).
+`circuit/` one block a file, `xschem/` the top level and its symbols, `rtl/` the timing generator, `flow/` its OpenROAD flow and timing check, `layout/` Gm1's Magic script and its plot script, `benches/` the ngspice testbenches and `measure.py`, `signoff/` the two sign-off configurations (`texfill.toml` for the whole amplifier, `texfill_gm1.toml` for Gm1 alone), their locked limits and the pending list, `tests/` the tests of the measurement code and the planted faults, `doc/` the design review table, the failure notes and the plots in `doc/img/`. `doc/plot_review.py` generates the review plots from the tt run folders of the buffer and residual benches, and `layout/texfill_gm1_png.py` the layout plot with KLayout (each needs matplotlib or KLayout, which nothing else here uses).
