@@ -4,6 +4,8 @@ SIGNOFF ?= signoff
 CONFIG = signoff/texfill.toml
 CONFIG_GM1 = signoff/texfill_gm1.toml
 JOBS ?= $(shell nproc)
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 BUILD = build
 NETLIST = $(BUILD)/xschem/texfill.spice

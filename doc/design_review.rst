@@ -72,7 +72,7 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - medium
      - reltol = 1e-5, vntol = 10 nV and tmax below T/4 in the precision benches.
      - Residual bench at tt with reltol 1e-4, 1e-5 and 1e-6, the offset and ripple figures moving less than 10 % between the last two.
-     - Run on the first netlist, and the criterion is not met at tt. Residual bench at tt: reltol 1e-5 gave 0.86 uV and 0.68 uVrms, 1e-6 gave 0.59 uV and 0.019 uVrms. At tt both figures are below what reltol 1e-5 resolves on a 0.6 V node (6 uV), so they are solver noise under a limit of 50. It has not been repeated on the revised netlist. The item stays in the pending list (``residual_solver_floor``).
+     - Run, and the criterion is met for the ripple and not for the offset. On the first netlist at tt reltol 1e-5 gave 0.86 uV and 0.68 uVrms, and 1e-6 gave 0.59 uV and 0.019 uVrms. On the revised netlist at tt (extracted Gm1), reltol 1e-5 gave 1.55 uV and 0.60 uVrms in the whole sign-off run of 8ea210a, and 1e-6 gave 1.31 uV and 0.605 uVrms (the residual deck with only reltol changed, ``signoff sim`` at tt on 5a6c5c2, whose circuits are those of 8ea210a). The ripple moves 0.8 % and the offset 16 %, which is 0.24 uV or 0.5 % of the limit. The reltol 1e-4 run was not made. The item stays in the pending list (``residual_solver_floor``).
    * - 11
      - The offset and glitch rows are specified on extracted Gm1, which a configuration of kind models alone does not check.
      - medium
