@@ -19,7 +19,7 @@ PIP = python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir 
 GM1_GDS = $(BUILD)/layout/texfill_gm1.gds
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl python sim glitch test signoff clean layout drc lvs pex
+.PHONY: all netlist rtl python sim glitch imd test signoff clean layout drc lvs pex
 
 all: netlist rtl layout
 
@@ -50,6 +50,12 @@ glitch: all python
 	@test -n "$(fill_en_$(FILL))" || { echo "FILL must be off or on"; exit 2; }
 	$(SIGNOFF) sim $(CONFIG) glitch_single --corner $(CORNER) --samples 0 -j 1 --at fill_en=$(fill_en_$(FILL)) \
 		--out $(BUILD)/glitch_$(FILL)_$(CORNER)
+
+# ERROR-AND-NOISE MODEL
+imd: all python
+	@test -n "$(fill_en_$(FILL))" || { echo "FILL must be off or on"; exit 2; }
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out $(BUILD)/imd_$(CORNER)
+	python3 model/texfill_model.py terms --params $(BUILD)/imd_$(CORNER)/spec/model/$(CORNER)/model_params.json --fill $(FILL)
 
 test: all
 	$(PIP) -r requirements.txt
