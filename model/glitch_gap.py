@@ -21,7 +21,8 @@ def header_from_deck(deck, target):
     """The corner's part of a signoff run deck: every line ahead of its cells include."""
     lines = Path(deck).read_text().splitlines()
     for number, line in enumerate(lines):
-        if line.strip().lower().startswith(".include") and "cells.spice" in line:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1].strip("'\"")).name == "cells.spice":
             Path(target).write_text("\n".join(lines[:number]) + "\n")
             return Path(target)
     raise ModelError(f"{deck}: no '.include cells.spice' line, so the corner's header cannot be read from it")

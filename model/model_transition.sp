@@ -113,7 +113,9 @@ Xkick_s vdd i11 phi1 phi2 low gm1_kick cm={level} rate={slope}
 Xgkick_0 vdd i12 bias_en fill gm2_kick cm={level}
 Xgkick_d vdd i13 bias_en fill gm2_kick cm={level} vd={vd_step}
 
-.options reltol=1e-5 vntol=10n abstol=1p method=gear
+* reltol is 1e-4 here, not the precision benches' 1e-5: at tt the model's glitch moved 0.4 dB and
+* its tone at 4FCH-Fin 1 dB between the two, and the run is a third shorter.
+.options reltol=1e-4 vntol=10n abstol=1p method=gear
 .control
 * REFERENCES AND VM LEVEL
 op
