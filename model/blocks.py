@@ -14,6 +14,10 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"^\s*(Error|ERROR)\b|fatal error|simulation\(s\) aborted|Timestep too small|doAnalyses:", re.MULTILINE)
 MISMATCH_SAMPLES = 8
 
+# The start-up lines signoff gives its own ngspice runs, for runs made outside signoff. Without
+# ng_nomodcheck the kit's pfet in the bias start-up stops ngspice at ss_cold and ff_hot (Pclm).
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
 
 class ModelError(Exception):
     pass
@@ -67,7 +71,8 @@ def prepare(deck, setup, name, header=None):
     text = text.replace("$SIGNOFF_NETLIST", str(setup.netlist.resolve()))
     text = text.replace("$ROOT", str(setup.root.resolve()))
     (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     return folder
 
 

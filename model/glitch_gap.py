@@ -28,6 +28,10 @@ def header_from_deck(deck, target):
     raise ModelError(f"{deck}: no '.include cells.spice' line, so the corner's header cannot be read from it")
 
 
+def existing(path):
+    return path if path and Path(path).is_file() else None
+
+
 def gap(folder, header=None, netlist=None):
     folder = Path(folder)
     try:
@@ -36,8 +40,9 @@ def gap(folder, header=None, netlist=None):
         raise ModelError(str(error)) from None
 
     # The header and netlist come from the options, then the environment, then the run folder.
-    netlist = netlist or os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice"
-    header = header or os.environ.get("SIGNOFF_HEADER")
+    # A deck's run folder has no header file of its own, so its header is read from run.sp.
+    netlist = netlist or existing(os.environ.get("SIGNOFF_NETLIST")) or folder / "cells.spice"
+    header = header or existing(os.environ.get("SIGNOFF_HEADER"))
     if not header:
         (folder / "model_blocks").mkdir(exist_ok=True)
         header = header_from_deck(folder / "run.sp", folder / "model_blocks" / "header.spice")

@@ -2,7 +2,6 @@ texfill model: Gm2 against Gm1 at full bias, gm, eps and both offsets
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .param vdiff=0
-.param vdiff1=0
 
 * SOURCES
 Vdd vdd 0 {vdd}
@@ -10,36 +9,24 @@ Vinp source_p 0 dc {vcm+vdiff/2} ac 0.5
 Vinn source_n 0 dc {vcm-vdiff/2} ac -0.5
 Rsource_p source_p inp 1k
 Rsource_n source_n inn 1k
-Vinp1 source_p1 0 dc {vcm+vdiff1/2}
-Vinn1 source_n1 0 dc {vcm-vdiff1/2}
-Rsource_p1 source_p1 inp1 1k
-Rsource_n1 source_n1 inn1 1k
 Vhigh high 0 {vdd}
 Vlow low 0 0
 
 * BLOCKS
-* Gm1 and Gm2 share the AC input and each drives its own held vm. A second Gm1 with its own
-* DC input gives Gm1's offset.
+* The instances and kit devices come in the Gm2 block testbench's order, so that a seed gives
+* every device the same mismatch draw there and here. Gm1 and Gm2 share the input and each
+* drives its own held vm.
 Xbias vdd 0 ib_gm1 ib_gm2 ib_out ib_rrl texfill_bias
-Xbias1 vdd 0 ib_gm1b spare1 spare2 spare3 texfill_bias
 Xgm1 vdd 0 inp inn vm1 dump1 corp corn ib_gm1 phi1 phi2 low texfill_gm1
 Xgm2 vdd 0 inp inn vm dump ib_gm2 high high low texfill_gm2
-Xgm1b vdd 0 inp1 inn1 vm1b dump1b corpb cornb ib_gm1b high low low texfill_gm1
 Vphi1 phi1 0 {vdd}
 Vphi2 phi2 0 0
 Vvm1 vm1 0 dc {vdd-1.0} ac 0
 Vdump1 dump1 0 {vdd-1.0}
 Vvm vm 0 dc {vdd-1.0} ac 0
 Vdump dump 0 {vdd-1.0}
-Vvm1b vm1b 0 dc {vdd-1.0}
-Vdump1b dump1b 0 {vdd-1.0}
 Icorp vdd corp 50n
 Icorn vdd corn 50n
-Icorpb vdd corpb 50n
-Icornb vdd cornb 50n
-Vspare1 spare1 0 0.6
-Vspare2 spare2 0 0.6
-Vspare3 spare3 0 0.6
 XMLOAD_OUT ib_out ib_out 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLOAD_RRL ib_rrl ib_rrl 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -51,13 +38,10 @@ set vsup = "$&vsupply"
 repeat 3
   let vg = v(xgm2.g)
   let vg1 = v(xgm1.g)
-  let vg1b = v(xgm1b.g)
   alter vvm dc = vg
   alter vdump dc = vg
   alter vvm1 dc = vg1
   alter vdump1 dc = vg1
-  alter vvm1b dc = vg1b
-  alter vdump1b dc = vg1b
   op
 end
 
@@ -90,35 +74,46 @@ alter vphi1 dc = $vsup
 alter vphi2 dc = 0
 
 * OFFSETS
-* The differential inputs that null each block's current into its held vm, by three Newton
-* steps, Gm2 at full bias and Gm1 in phi1.
-op
-set vos_text = 0
+* The differential input that nulls each block's current into its held vm, by three Newton
+* steps on the shared input, first Gm2 at full bias and then Gm1 in phi1.
+set vos2_text = 0
 set vos1_text = 0
-repeat 3
-  let vos = $vos_text - i(vvm) / ($gm2_signed_text)
-  let vos1 = $vos1_text - i(vvm1b) / ($gm2_signed_text)
-  set vos_text = "$&vos"
-  set vos1_text = "$&vos1"
-  alterparam vdiff = $vos_text
-  alterparam vdiff1 = $vos1_text
+foreach block 2 1
+  alterparam vdiff = 0
   reset
   op
-  let vg = v(xgm2.g)
-  let vg1b = v(xgm1b.g)
-  alter vvm dc = vg
-  alter vdump dc = vg
-  alter vvm1b dc = vg1b
-  alter vdump1b dc = vg1b
-  op
+  set vos_text = 0
+  repeat 3
+    if $block eq 2
+      let vos = $vos_text - i(vvm) / ($gm2_signed_text)
+    else
+      let vos = $vos_text - i(vvm1) / ($gm2_signed_text)
+    end
+    set vos_text = "$&vos"
+    alterparam vdiff = $vos_text
+    reset
+    op
+    let vg = v(xgm2.g)
+    let vg1 = v(xgm1.g)
+    alter vvm dc = vg
+    alter vdump dc = vg
+    alter vvm1 dc = vg1
+    alter vdump1 dc = vg1
+    op
+  end
+  if $block eq 2
+    set vos2_text = $vos_text
+    let residual = 1e9 * i(vvm)
+    echo "vos2_residual_na = $&residual"
+  else
+    set vos1_text = $vos_text
+    let residual = 1e9 * i(vvm1)
+    echo "vos1_residual_na = $&residual"
+  end
 end
-let vos2_mv = 1000 * $vos_text
+let vos2_mv = 1000 * $vos2_text
 let vos1_mv = 1000 * $vos1_text
-let vos2_residual_na = 1e9 * i(vvm)
-let vos1_residual_na = 1e9 * i(vvm1b)
 echo "vos2_mv = $&vos2_mv"
 echo "vos1_mv = $&vos1_mv"
-echo "vos2_residual_na = $&vos2_residual_na"
-echo "vos1_residual_na = $&vos1_residual_na"
 .endc
 .end

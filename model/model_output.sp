@@ -3,15 +3,13 @@ texfill model: output stage two-port at its operating point in the buffer
 .include "$SIGNOFF_NETLIST"
 
 * SUPPLIES AND BIAS
+* One bias block feeds both copies, from its ib_out and ib_gm1 outputs of 1 uA each, because a
+* second texfill_bias in one deck stops ngspice at ss_cold (Pclm of its start-up pfet is
+* negative, a BSIM4 fatal error that the first instance does not raise).
 Vdd vdd 0 {vdd}
-Xbias_a vdd 0 spare_a1 spare_a2 ib_a spare_a3 texfill_bias
-Xbias_b vdd 0 spare_b1 spare_b2 ib_b spare_b3 texfill_bias
-Vspare_a1 spare_a1 0 0.6
-Vspare_a2 spare_a2 0 0.6
-Vspare_a3 spare_a3 0 0.6
-Vspare_b1 spare_b1 0 0.6
-Vspare_b2 spare_b2 0 0.6
-Vspare_b3 spare_b3 0 0.6
+Xbias vdd 0 ib_b spare_1 ib_a spare_2 texfill_bias
+Vspare_1 spare_1 0 0.6
+Vspare_2 spare_2 0 0.6
 
 * OPERATING POINT
 * A bench transconductor closes the buffer loop around the first copy, so that vm sits

@@ -396,6 +396,8 @@ def parameter_lines(params):
         lines[f"spike_charge_{int(round(level * 10))}_fc"] = float(np.mean(np.abs(charge))) * 1e15
         lost = np.sum(np.array(shapes["gm1_off_vd"])[which], axis=1) * STEP / -params["gm1"]
         lines[f"spike_vd_time_{int(round(level * 10))}_ns"] = float(np.mean(lost)) * 1e9
+        # The dead time takes T/2 of it, and the wrong sign after the make about 2 tau1.
+        lines[f"gm1_tau_{int(round(level * 10))}_ns"] = (float(np.mean(lost)) - CLOCK_PERIOD / 2) / 2 * 1e9
     return lines
 
 
