@@ -52,10 +52,12 @@ glitch: all python
 		--out $(BUILD)/glitch_$(FILL)_$(CORNER)
 
 # ERROR-AND-NOISE MODEL
+# The terms are printed even when a row misses, and the make still fails with signoff's status.
 imd: all python
 	@test -n "$(fill_en_$(FILL))" || { echo "FILL must be off or on"; exit 2; }
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out $(BUILD)/imd_$(CORNER)
-	python3 model/texfill_model.py terms --params $(BUILD)/imd_$(CORNER)/spec/model/$(CORNER)/model_params.json --fill $(FILL)
+	status=0; $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out $(BUILD)/imd_$(CORNER) || status=$$?; \
+	python3 model/texfill_model.py terms --params $(BUILD)/imd_$(CORNER)/spec/model/$(CORNER)/model_params.json --fill $(FILL) \
+		&& exit $$status
 
 test: all
 	$(PIP) -r requirements.txt

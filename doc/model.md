@@ -50,3 +50,32 @@ The IMD rows take eps of largest magnitude from the fixed-seed set. The mismatch
 - The ripple loop's gain is measured with the choppers held, which is an upper bound of its gain with them running.
 - The transition deck runs at reltol 1e-4. At tt the model's glitch moved 0.4 dB and its tone at 4FCH-Fin 1 dB from 1e-5.
 - No term is fitted to the transistor waveforms.
+
+## Results
+
+The figures below are from the model bench, `signoff sim signoff/texfill.toml model --corner CORNER --samples 0 -j 1`, of commit 3282d24, with Gm1 extracted and the other blocks from their netlists. eps is the largest of the eps deck's 8 seeds at that corner. At tt these seeds give exactly the eps of the Gm2 block testbench's `--samples 8` (-1.97, 0.40, 0.97, 2.31, 0.63, 1.28, -2.54 and 0.39 %).
+
+| Figure (model) | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Tone at 4FCH-Fin, fill-in on | -82.1 dBc | -74.2 dBc | -86.6 dBc | at most -80 dBc |
+| Tone at 4FCH-Fin, fill-in off | -56.6 dBc | -54.0 dBc | -60.5 dBc | |
+| Improvement | 25.5 dB | 20.2 dB | 26.0 dB | at least 14 dB |
+| eps, worst of 8 | -2.54 % | -3.74 % | -2.14 % | |
+| eps term | 12.5 uV | 26.4 uV | 7.1 uV | |
+| Gm1 reconnection, signal part | 1.1 uV | 11.1 uV | 0.9 uV | |
+| Ripple loop path (f_u) | 4.3 uV (21.5 Hz) | 4.9 uV (16.9 Hz) | 3.6 uV (26.8 Hz) | |
+| Fill-off spike per Vd (lost time) | 460 ns | 461 ns | 414 ns | |
+| Run time on one core | 6.7 min | 7.2 min | 6.8 min | 15 min |
+
+The tone misses the specification's -80 dBc at ss_cold, where eps and Gm1's reconnection charge set it, and the stretch of -95 dBc at every corner. The fill-off tone agrees with the hand estimate (195 ns + 2 tau1) x 2 FCH x Vd, with tau1 near 130 ns at tt.
+
+The glitch agreement was run with `python3 model/glitch_gap.py --folder F` on copies of the glitch testbench's run folders of commit 8ea210a (Gm1 extracted), with the header read from each folder's run.sp and the model of commit 3282d24.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Transistors, off / on | 44.2 / 3.56 mV | 45.0 / 3.05 mV | 44.5 / 3.82 mV |
+| Model, off / on | 46.9 / 4.18 mV | 27.1 / 3.70 mV | 43.4 / 5.28 mV |
+| Improvement, transistors / model | 21.9 / 21.0 dB | 23.4 / 17.3 dB | 21.3 / 18.3 dB |
+| gap_db | 0.9 dB | 6.1 dB | 3.0 dB |
+
+At tt and ff_hot the model follows the transistors' waveforms where the glitch peaks, at the tone's zero crossing. At ss_cold its fill-off glitch there peaks at 27 mV against 45 mV and ends sooner. We have not found the cause. The model's loop is linear about the operating point, and a limit of Gm1's output current while the loop recovers would make the transistors' glitch larger and longer, as seen, but this has not been checked. `model_agreement` therefore misses at ss_cold and, by 0.03 dB, at ff_hot.
