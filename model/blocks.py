@@ -1,5 +1,3 @@
-"""Block simulations of the model, run through the corner's header and netlist."""
-
 import math
 import os
 import re

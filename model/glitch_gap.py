@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Glitch improvement of the model against the transistors' at the glitch testbench's corner."""
-
 import argparse
 import json
 import math

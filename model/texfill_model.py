@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Error-and-noise model of texfill as a unity-gain buffer, with its parameters from block simulations."""
-
 import argparse
 import json
 import math

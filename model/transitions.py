@@ -1,5 +1,3 @@
-"""What each chop transition adds to the currents of Gm1 and Gm2, from the transition deck."""
-
 import numpy as np
 
 from blocks import ModelError, read_wrdata
