@@ -73,3 +73,11 @@ Each failure met while designing texfill, with its cause and the fix. Figures ar
 - After the release, Gm3's bias decays over a few microseconds, and at part of its fast gm its offset kept integrating past the mean of its ramp. The demodulator is now held open for about 5 us after rrl_fast falls.
 - A 0.3 uA GmRRL puts about 110 nA a side of common-mode current into Gm1's folding nodes. Gm1's folding cascodes lost current, and with it their pole, and pm_gm1 fell to 53 deg at ff_hot (pm, schematic). Two separate degenerated sinks now take that current out of corp and corn again. A resistor pair from corp to corn did the same but moved the nominal offset by 5 uV at ss_cold.
 - After a step of the input from 0.4 to 0.8 V, Gm1 hands over from its PMOS pair to its NMOS pair, whose offset is another, and the integrator holds the old correction. In the second of two fixed-seed samples at tt the ripple stayed at 76 and 74 uVrms for the 0.6 ms that the run went on after the step, and the integrator moved by 0.02 mV in that time (``rrl_cmstep``, schematic with extracted Gm1). With the slow loop's 7.9 ms time constant it would stay over 50 uVrms for about 3 ms more. The timing generator now has an input ``rrl_rearm`` that runs the fast loop for another 14 transitions from the integrator's present state. With the re-arm the same samples gave 3.5 and 5.3 uVrms in the windows after the step, and the first sample 70 and 24.7 uVrms, so the ripple is under 50 uVrms once the re-armed fast mode has ended, 0.4 ms after the step. Each release of the fast loop leaves its own small error, and the first sample settled at 24.7 uVrms after the re-arm where it had 7.0 uVrms without one.
+
+## Intermodulation at ss_cold
+
+- The model bench gives -74.2 dBc at 4FCH-Fin with fill-in on at ss_cold against the specification's -80 dBc (``signoff sim signoff/texfill.toml model --corner ss_cold``, model with Gm1 extracted, on 3282d24). It takes eps from the Gm2 block's 8 fixed-seed samples at the corner itself, and the worst sample (-3.74 %, sigma 2.1 % over the 8) gives an eps term of 26.4 uV. Gm1's reconnection charge adds 11.1 uV at ss_cold, in phase with a negative eps, and the ripple loop's path 4.9 uV. With eps at 0 the model gives -83.1 dBc, so eps must stay within about 1.5 % over the 8 samples. tt gives -82.1 dBc and ff_hot -86.6 dBc.
+- First attempt, Gm2's isolating diode at four times its area (two 72/8 in series, W/L kept). The eps deck of the model bench, at ss_cold with the same 8 seeds, gave a sigma of 2.18 % and eps from -2.46 to 3.61 %, all of them moved by about +1.3 % because the longer diode has another threshold. The model with these eps and the other parameters of the base netlist gives -76.4 dBc at worst. The diode's own mismatch is not what sets eps.
+- Second attempt, Gm2's steered-current NMOS mirror (XMND and XMNT) at four times its area, which carries the tail current at 0.8 V common mode. sigma 1.86 %, eps from -4.62 to 1.13 %, worst -72.9 dBc (same runs and seeds).
+- Third attempt, Gm2's unchopped top mirror at four times its area (24/2.8 a device), whose ratio error enters gm2 by half and is not averaged as Gm1's chopped mirror is. sigma 1.81 %, eps from -2.69 to 2.98 %, worst -76.0 dBc. Its gate capacitance would also have moved the mirror pole by four, so the attempt was measured on eps alone and not taken. The bias block's Gm1 and Gm2 outputs at 2.8 times their area gave sigma 1.96 % and -74.3 dBc.
+- None of the Gm2 or bias changes brings the worst sample under 1.5 %. What is left sits in Gm1, whose tail reference and tail run in weak inversion for headroom at ss_cold and are drawn, and in the devices of both blocks that the attempts did not touch. Holding eps to 1.5 % over 8 samples needs a sigma near 0.8 %, which means Gm1's and Gm2's tail mirrors in strong inversion with several times their area, and with it a new Gm1 layout and another input stage for the headroom at 0.8 V and -40 C. The row stays pending with -74.2 dBc as its best figure. The attempts' netlists were not kept, and their figures come from the model's eps deck and the model, not from whole-circuit runs.
