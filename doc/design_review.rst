@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times: before any design work (rows 1 to 11), after the first netlist was read and run (rows 12 to 19 and 25) and once more on the revised plan (rows 20 to 24). A second reading of the plan against the specification gave five cases (rows C1 to C5). Each row is a failing case, its severity, the fix now in the design and the test or run that covers it. The last column says what has been run and what has not. Every figure names its run. "Schematic" means transistors with estimated wire loads, and "extracted" means Gm1 from its drawn layout with extracted capacitance and the other blocks from their netlists. The whole-circuit runs use the extracted Gm1.
+The plan was reviewed three times: before any design work (rows 1 to 11), after the first netlist was read and run (rows 12 to 19 and 25) and once more on the revised plan (rows 20 to 24). Rows 26 to 28 come from the model, the logic checks and the sweeps. A second reading of the plan against the specification gave five cases (rows C1 to C5). Each row is a failing case, its severity, the fix now in the design and the test or run that covers it. The last column says what has been run and what has not. Every figure names its run. "Schematic" means transistors with estimated wire loads, and "extracted" means Gm1 from its drawn layout with extracted capacitance and the other blocks from their netlists. The whole-circuit runs use the extracted Gm1.
 
 .. list-table::
    :header-rows: 1
@@ -36,13 +36,13 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - high
      - rrl_reset shorts the integrator in reset, Gm3 bias near 130 x while rrl_fast is high, rrl_fast falls in the middle of a half-period after the 14th transition, A_int of 4000 or more, every timing output with a stated reset value. The revised loop also holds its correction in a ping-pong sample-and-hold, so Gm3's offset ramps Cint in straight lines whose mean lies at the release, and holds the demodulator open for about 5 us after the release while Gm3's bias decays.
      - Ripple figure of the residual bench, the logic bench's reset check, and a plot of the integrator voltage across the fall of rrl_fast.
-     - Partly run. Reset state, read at 5 T (rst_n low) from the residual bench at tt: phi1 high, phi2 low, fill low, bias_en low, rrl_fast high, rrl_reset high. ``rrl_block`` at tt (schematic) puts a 2 mV offset on Gm1 and leaves 9.6 uV, with a_int_fast 6.3e5, tau_fast 54 us and the loop's time constant after the release 7.9 ms. The plot ``doc/img/review_rrl_release.png`` is from the first ripple loop and has not been redrawn for the revised one. The logic bench's reset check is not written yet (pending).
+     - Partly run. Reset state, read at 5 T (rst_n low) from the residual bench at tt: phi1 high, phi2 low, fill low, bias_en low, rrl_fast high, rrl_reset high. ``rrl_block`` at tt (schematic) puts a 2 mV offset on Gm1 and leaves 9.6 uV, with a_int_fast 6.3e5, tau_fast 54 us and the loop's time constant after the release 7.9 ms. The plot ``doc/img/review_rrl_release.png`` is from the first ripple loop and has not been redrawn for the revised one. The logic testbenches check the reset state of every output (``make logic``: 0 failures of 161139 checks and 0 unknown outputs of 21888 samples, RTL in Icarus, 33e9e80).
    * - 5
      - The RRL term's coefficient is 0.254, not 0.2, and with f_u near 45 Hz and eps of 2.4 % the tone reached -78 dBc at ss_cold.
      - high
      - eps of 1 % or less, f_u of 25 Hz or less, reconnection under 2 uV.
      - The model prints each budget term at each corner next to imd_on_dbc.
-     - Partly run. f_u of the revised loop is 20.1 Hz at tt (``rrl_block``, schematic). eps is 1.47 % sigma and -3.04 % worst of 8 at tt (``gm2_block``, schematic), over the 1 % (row 24). The model is not built yet and stands in the pending list.
+     - Run, and missed at ss_cold. The model bench prints every term at every corner (``signoff sim signoff/texfill.toml model --corner C``, model with Gm1 extracted, 3282d24). f_u is 21.5, 16.9 and 26.8 Hz at tt, ss_cold and ff_hot, and its path gives 4.3, 4.9 and 3.6 uV. With the worst eps of 8 seeds at each corner (-2.54, -3.74 and -2.14 %) the eps term gives 12.5, 26.4 and 7.1 uV, and Gm1's reconnection charge 1.1, 11.1 and 0.9 uV. The tone is -82.1, -74.2 and -86.6 dBc, so ``imd`` is missed at ss_cold, with three attempts in the failure notes (row 24).
    * - 6
      - An output chopper that overlaps on both its parts ties the mirror gate to vm during the dead time, and the first stage loses its gain.
      - high
@@ -156,13 +156,31 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - high
      - Strong-inversion mirrors of about 200 um2 from the shared reference to each NMOS tail, and Gm2 with always-on switches matching Gm1's folding chopper. The PMOS tails stay in weak inversion, because at gm/Id near 5 their Vdsat takes all the headroom at ss_cold.
      - eps from the fixed-seed set of the Gm2 block bench, and the IMD rows with the worst eps.
-     - Run, and still open. eps = 1.47 % sigma and -3.04 % worst of 8 at tt (``gm2_block``, schematic), against 0.5 % sigma. The PMOS diode and tail give 1.0 % of it. Listed as ``eps_gm1_gm2`` in ``signoff/pending`` with the rule that the IMD rows take the worst eps of this set.
+     - Run, and still open. With Gm1 extracted, eps = 1.63 % sigma and -2.54 % worst of 8 at tt (``gm2_block --samples 8``), and 2.1 % sigma and -3.74 % worst at ss_cold (the model's eps deck, same seeds), against 0.5 % sigma. Gm2's isolating diode, its steered-current mirror and its top mirror at four times their area, and the bias block's outputs at 2.8 times, each left sigma between 1.81 and 2.18 % at ss_cold, so what remains sits in Gm1's drawn weak-inversion tail mirror and the devices not tried. ``imd`` is missed at ss_cold (row 5), and ``eps_gm1_gm2`` stays in ``signoff/pending``.
    * - 25
      - On a fresh machine with an empty HOME, ``make sim CORNER=tt`` worked and ``make test`` stopped at "No module named pytest".
      - medium
      - ``requirements.txt`` lists the Python packages, and ``make test`` and ``make sim`` install them first.
      - ``make test`` with an empty HOME on a clean clone, and ``.ci/run``.
      - Run. ``make test`` ran in ``.ci/run`` on a clean clone with an empty HOME and passed 23 tests; it installs numpy and pytest from ``requirements.txt`` first
+   * - 26
+     - The common-mode step bench printed a ripple of 0, which passes, when no four-period window fitted after the re-armed fast mode, and it raised ``rrl_fast`` at the next window where the generator raises it three clocks after the re-arm.
+     - medium
+     - A window that is not found prints no figure, so the row fails. The window that ends at the step is found with a 1 ns tolerance, and the replayed ``rrl_fast`` rises three clocks after the step.
+     - ``cm_step_ripple`` with 2 fixed-seed samples at tt.
+     - Fixed. ``signoff sim ... rrl_cmstep --samples 2 --at rearm=1`` on 5a6c5c2 (Gm1 extracted) gave 24.6 and 5.3 uVrms after the re-arm and 14.5 to 18.4 uVrms before the step, with ``rrl_fast`` rising at 1516.5 T and falling at 2409.5 T in the waveform.
+   * - 27
+     - A slip in Gm2's bias that moves gm2 away from gm1 raises the intermodulation of the fill-in, and nothing in the transistor rows would catch it, because the glitch row has margin.
+     - medium
+     - The planted fault ``gm2_diode_branch`` leaves out the second branch of Gm2's isolating diode, so Gm2's tails carry about twice Gm1's current. The model bench must fail ``imd_improvement`` with it.
+     - The fault in ``signoff run``.
+     - Run on a copy at tt: eps 91 % nominal, the tone -52.5 dBc with fill-in on against -56.6 with it off, ``imd_gain_db`` -4.1 dB against the row's 14 (``signoff sim ... model --corner tt``, model with Gm1 extracted).
+   * - 28
+     - The timing generator had no testbench of its own, no reset test and no flow, and the phases could overlap unseen.
+     - high
+     - ``benches/timing_check.sv`` checks every edge of the timing table against a model written from the table, with ``fill_en``, ``chop_en`` and ``rrl_rearm`` changed while running. ``benches/timing_reset.sv`` counts unknown outputs. ``flow/run_flow.sh`` takes the generator through the stock OpenROAD flow on sky130_fd_sc_hd and times it at the slow and fast corners with a 5 % derate. The planted fault ``logic_break_make`` swaps the break and the make.
+     - ``logic`` and ``flow`` benches and the fault in ``signoff run``.
+     - Run. ``make logic`` on 33e9e80: 0 failures of 161139 checks, 0 unknown outputs, 0 violations, slack 1.43 ns at the slow corner and 0.32 ns at the fast one (hold in both). The patched copy gave 479 failures.
    * - C1
      - Parasitic capacitance at Gm3's outputs removes the ripple loop's gain, and a run that ends 0.13 ms after the release hides it.
      - high
@@ -186,13 +204,13 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - high
      - The timing generator has an input ``rrl_rearm``. Its rising edge re-arms the fast loop for another 14 transitions from the integrator's present state, without a reset of the choppers or the integrator.
      - ``benches/rrl_cmstep.sp``: the whole amplifier with the generator's timing replayed by sources, a step from 0.4 to 0.8 V at 591 us, 1.2 ms, ripple in windows of four chop periods, fixed-seed samples at tt, with and without the re-arm.
-     - Fixed. Without the re-arm the second of two fixed-seed samples at tt kept 76 and 74 uVrms for the 0.6 ms after the step, about 3 ms more by the slow loop's 7.9 ms time constant, and the first went to 7.0 uVrms. With the re-arm they gave 5.3 and 24.7 uVrms once the re-armed fast mode had ended, 0.4 ms after the step (``signoff sim ... rrl_cmstep --samples 2``, with and without ``--at rearm=1``, Gm1 extracted). The project row ``cm_step_ripple`` keeps the re-armed case: 24.7 and 5.3 uVrms in the whole sign-off run. The generator's re-arm was run once in a short Icarus testbench outside the project. The logic testbench that must cover it is pending.
+     - Fixed. Without the re-arm the second of two fixed-seed samples at tt kept 76 and 74 uVrms for the 0.6 ms after the step, about 3 ms more by the slow loop's 7.9 ms time constant, and the first went to 7.0 uVrms. With the re-arm they gave 5.3 and 24.7 uVrms once the re-armed fast mode had ended, 0.4 ms after the step (``signoff sim ... rrl_cmstep --samples 2``, with and without ``--at rearm=1``, Gm1 extracted). The project row ``cm_step_ripple`` keeps the re-armed case: 24.7 and 5.3 uVrms in the whole sign-off run. The logic testbench ``benches/timing_check.sv`` covers the re-arm: a rise while ``rrl_fast`` is low and while it is high, and a level held high past the fall (``make logic``, 0 failures). The replay in ``rrl_cmstep`` raises ``rrl_fast`` three clocks after the re-arm as the generator does, and the bench prints no ripple figure when a window is missing (row 26).
    * - C5
      - The IMD rows never sample the Gm1/Gm2 mismatch that dominates the tone.
      - high
-     - The model is not built yet. Its rule is written in the pending list: eps for the IMD rows is the worst of the Gm2 block bench's fixed-seed set at tt.
-     - ``gm2_block`` with 8 samples, and the IMD rows once the model exists.
-     - Not built yet. eps was measured (row 24), and the model stands in the pending list.
+     - The model bench runs the Gm2 block's eps deck for seeds 1 to 8 at each corner, with the Gm2 block testbench's order of instances, so that a seed gives every device the draw that it gets there, and the IMD rows take the worst.
+     - ``gm2_block`` with 8 samples against the model's eps deck at tt, and the IMD rows.
+     - Fixed. At tt the model's eight eps values equal those of ``gm2_block --samples 8`` (-1.97 to 2.31 %, worst -2.54 %). The rows run at each corner with that corner's seeds, and ss_cold gives the missed ``imd`` (row 5).
 
 Runs at the crossings of the ranges
 -----------------------------------
