@@ -17,9 +17,18 @@ fill_en_on = 1
 PIP = python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore
 
 GM1_GDS = $(BUILD)/layout/texfill_gm1.gds
+
+ITEMS ?= residual glitch cm_sweep spectra
+SWEEP_JOBS ?= 4
+SWEEPS = $(BUILD)/sweeps
+GLITCH_RUN ?= $(SWEEPS)/glitch/spec/glitch/tt
+RESIDUAL_SET ?= $(SWEEPS)/residual/spec/residual
+SPECTRA ?= $(SWEEPS)/spectra
+NOISE_OUT = $(BUILD)/datasheet/noise
+NOISE_RUN = $(NOISE_OUT)/spec/noise/tt
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist rtl python sim glitch test signoff clean layout drc lvs pex
+.PHONY: all netlist rtl python sim glitch test signoff clean layout drc lvs pex sweeps noise_density datasheet
 
 all: netlist rtl layout
 
@@ -57,6 +66,20 @@ test: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# LONG SWEEPS
+# Too long for CI; doc/sweeps.md keeps every result, failures too.
+sweeps: all python
+	python3 benches/sweeps.py -j $(SWEEP_JOBS) $(ITEMS)
+
+# DATASHEET
+noise_density: all python
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --samples 0 -j 1 --out $(NOISE_OUT)
+	python3 doc/plot_datasheet.py noise-density $(NOISE_RUN)
+
+datasheet: noise_density
+	python3 doc/plot_datasheet.py plots --glitch $(GLITCH_RUN) --residual $(RESIDUAL_SET) --noise $(NOISE_RUN) --spectra $(SPECTRA)
+	klayout -b -r layout/texfill_gm1_png.py -rd gds=$(GM1_GDS) -rd png=doc/img/texfill_gm1_layout.png
 
 # GM1 LAYOUT
 # Magic exits 0 even when the script stops on an error, so the GDS is removed first and checked after.
