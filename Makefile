@@ -18,7 +18,7 @@ PIP = python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir 
 
 GM1_GDS = $(BUILD)/layout/texfill_gm1.gds
 
-ITEMS ?= residual glitch cm_sweep spectra
+ITEMS ?= glitch residual cm_sweep spectra
 SWEEP_JOBS ?= 4
 SWEEPS = $(BUILD)/sweeps
 GLITCH_RUN ?= $(SWEEPS)/glitch/spec/glitch/tt

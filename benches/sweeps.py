@@ -430,14 +430,17 @@ def read_cm_log(path):
     """Per common mode and stage, the printed figures, and the summary figures, of one cm_sweep run."""
     path = Path(path)
     if not path.is_file():
-        raise SweepError(f"{path}: missing, so the cm_sweep run did not start")
+        raise SweepError(f"{shown(path)}: missing, so the cm_sweep run did not start")
+    errors = [line.strip() for line in path.read_text(errors="replace").splitlines() if re.match(r"\s*Error\b", line)]
+    if errors:
+        raise SweepError(f"ngspice reported {len(errors)} errors, the first '{errors[0][:100]}' ({shown(path)})")
     points, summary = {}, {}
     for line in path.read_text(errors="replace").splitlines():
         found = CM_LINE.fullmatch(line.strip())
         if found:
             words = found[3].split()
             if len(words) % 2:
-                raise SweepError(f"{path}: odd number of words in '{line.strip()[:80]}'")
+                raise SweepError(f"{shown(path)}: odd number of words in '{line.strip()[:80]}'")
             try:
                 values = {words[index]: float(words[index + 1]) for index in range(0, len(words), 2)}
                 common_mode = float(found[1])
@@ -446,7 +449,7 @@ def read_cm_log(path):
             points.setdefault((common_mode, found[2]), {}).update(values)
     summary = figures_of(path.read_text(errors="replace"), CM_SUMMARY, path)
     if set(summary) != set(CM_SUMMARY):
-        raise SweepError(f"{path}: no {', '.join(sorted(set(CM_SUMMARY) - set(summary)))}, so the sweep did not finish")
+        raise SweepError(f"{shown(path)}: no {', '.join(sorted(set(CM_SUMMARY) - set(summary)))}, so the sweep did not finish")
     return points, summary
 
 
@@ -456,27 +459,44 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
 def cm_sweep_item(args):
-    folder = RUNS / "cm_sweep"
-    info = ROOT / RUNS / "cm_sweep.info"
-    command = ["signoff", "sim", CONFIG, "cm_sweep", "--corner", ",".join(CORNERS), "--samples", "0", "-j", "1", "--out", str(folder)]
+    lines = ["## Common-mode sweep of the input stages", "",
+             "gm is the sum of one side's input devices (both pairs). A tail's room is |Vds| - |Vdsat| of the tail "
+             "device, counted only while the tail carries more than a tenth of its stage's current. The sweep runs "
+             "on the netlist that signoff configures (Gm1 extracted) and again on the schematics, because the deck "
+             "reads Gm1's devices by their schematic names.", ""]
+    complete = True
+    for label, name, flags in (("Configured netlist", "cm_sweep", []), ("Schematics", "cm_sweep_schematic", ["--schematic"])):
+        body, ok = cm_sweep_run(args, label, name, flags)
+        lines.append(body)
+        complete &= ok
+    return "\n".join(lines), complete
+
+
+def cm_sweep_run(args, label, name, flags):
+    folder = RUNS / name
+    info = ROOT / RUNS / f"{name}.info"
+    command = ["signoff", "sim", CONFIG, "cm_sweep", "--corner", ",".join(CORNERS), "--samples", "0", "-j", "1",
+               *flags, "--out", str(folder)]
     if not args.record_only:
-        run_logged(command, info, ROOT / RUNS / "cm_sweep.log")
+        run_logged(command, info, ROOT / RUNS / f"{name}.log")
     info = read_info(info)
     runs = ROOT / folder / "spec" / "cm_sweep"
-    lines = ["## Common-mode sweep of the input stages", "", f"Run: {describe(info)}."]
+    lines = [f"### {label}", "", f"Run: {describe(info)}."]
     results, faults = {}, {}
     for corner in CORNERS:
         try:
             results[corner] = read_cm_log(runs / corner / "run.log")
         except SweepError as error:
             faults[corner] = str(error)
+    try:
+        lines.append(f"Netlist: {kind_words(netlist_kind(runs / CORNERS[0]))}.")
+    except SweepError as error:
+        lines.append(f"Netlist: unknown ({error}).")
+    lines.append("")
     if results:
-        lines.append(f"Netlist: {kind_words(netlist_kind(runs / next(iter(results))))}.")
-    lines += ["", "gm is the sum of one side's input devices (both pairs). A tail's room is |Vds| - |Vdsat| of the tail "
-              "device, counted only while the tail carries more than a tenth of its stage's current.", ""]
-    rows = [[name, *[formatted(results[corner][1][name], 4) if corner in results else "failed" for corner in CORNERS]]
-            for name in CM_SUMMARY]
-    lines += [table(["Figure, 0.4 to 0.8 V", *CORNERS], rows), ""]
+        rows = [[figure, *[formatted(results[corner][1][figure], 4) if corner in results else "failed" for corner in CORNERS]]
+                for figure in CM_SUMMARY]
+        lines += [table(["Figure, 0.4 to 0.8 V", *CORNERS], rows), ""]
     for corner, (points, _) in results.items():
         rows = []
         for common_mode in sorted({key[0] for key in points}):
@@ -488,8 +508,6 @@ def cm_sweep_item(args):
                                               "Gm2 gm, uS", "Gm3 gm, nS", "Gm3 P tail room, mV", "Gm3 N tail room, mV"], rows), ""]
     for corner, fault in faults.items():
         lines += [f"At {corner} the sweep failed: {fault}", ""]
-    if faults:
-        lines += [f"The log is `{RUNS / 'cm_sweep.log'}`.", ""]
     return "\n".join(lines), not faults
 
 

@@ -22,6 +22,8 @@ SIZE = (8, 4.5)  # inches at 100 dpi, 800 x 450 px
 DPI = 100
 CHOP_FREQUENCY = 20e3
 
+# Above about 1 MHz the buffer's loop gain is gone and the input-referred density means little, so the plot stops there.
+NOISE_TOP = 1e6
 NOISE_DECK = "noise_density.sp"
 NOISE_FILE = "noise_density.txt"
 NOISE_ANALYSIS = """.control
@@ -169,13 +171,14 @@ def read_noise(folder):
 
 def plot_noise(plt, folder):
     frequency, density, at_100k = read_noise(folder)
+    shown = frequency <= NOISE_TOP
     figure, axes = figure_and_axes(plt)
-    axes.loglog(frequency, density * 1e9)
+    axes.loglog(frequency[shown], density[shown] * 1e9)
     axes.plot([100e3], [at_100k], "o", label=f"{at_100k:.1f} nV/rtHz at 100 kHz")
     axes.set_xlabel("frequency, Hz")
     axes.set_ylabel("input-referred noise, nV/rtHz")
-    axes.set_title(f"Input-referred noise, choppers held in one phase, estimate from .noise "
-                   f"(noise bench, {corner_of(folder)}, {kind_of(folder)})", fontsize=9)
+    axes.set_title(f"Input-referred noise, choppers held, estimate from .noise (noise bench, {corner_of(folder)}, "
+                   f"{kind_of(folder)})", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     return save(figure, "datasheet_noise.png")

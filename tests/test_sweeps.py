@@ -267,3 +267,10 @@ def test_printed_tone_is_found_and_its_absence_fails():
 def test_missing_model_parameters_fail(tmp_path):
     with pytest.raises(sweeps.SweepError, match="model_params.json"):
         sweeps.find_params(tmp_path)
+
+
+def test_cm_log_with_ngspice_errors_fails_with_the_first(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Error: no such device or model name m.xgm1.xmpa1\ncm 0.4 gm1 gm_us  ptail_ua \n")
+    with pytest.raises(sweeps.SweepError, match="no such device"):
+        sweeps.read_cm_log(path)

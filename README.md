@@ -53,7 +53,7 @@ make sim CORNER=tt    # the whole amplifier as a unity-gain buffer, transistors 
 make test             # the tests of the measurement code
 ```
 
-Both install the Python packages of `requirements.txt` first. `make glitch FILL=off` and `make glitch FILL=on` each run the 79 kHz, 0.2 V peak tone through 1 kOhm into 10 pF and print the peak output glitch over the last 0.5 ms. `make layout drc lvs pex` draws Gm1 with its choppers in Magic from `layout/texfill_gm1.tcl`, checks DRC and LVS against `circuit/texfill_gm1.spice`, extracts its capacitance and runs the residual and glitch benches on the extracted Gm1 at `CORNER`. The GDS and the extraction stay in `build/`. `make signoff` runs the whole sign-off.
+Both install the Python packages of `requirements.txt` first. `make glitch FILL=off` and `make glitch FILL=on` each run the 79 kHz, 0.2 V peak tone through 1 kOhm into 10 pF and print the peak output glitch over the last 0.5 ms. `make layout drc lvs pex` draws Gm1 with its choppers in Magic from `layout/texfill_gm1.tcl`, checks DRC and LVS against `circuit/texfill_gm1.spice`, extracts its capacitance and runs the residual and glitch benches on the extracted Gm1 at `CORNER`. The GDS and the extraction stay in `build/`. `make signoff` runs the whole sign-off. `make sweeps` runs what is too long for CI (the larger mismatch sets at tt, the common-mode sweep and the model's spectra) and records every result in `doc/sweeps.md`, and `make sweeps ITEMS=residual` runs one item. `make datasheet` draws the plots of `doc/datasheet.md` from the sweeps' run folders and a noise run of its own.
 
 The project needs these tools, which come with the machine image and are not fetched by the Makefile: ngspice 45 with d_cosim and its Icarus bridge (`ivlng`), Icarus Verilog 13, xschem, Magic and netgen with the SKY130A PDK under `$PDK_ROOT`, Python 3, and `signoff`. KLayout draws the layout plot and nothing else. `signoff` is our sign-off tool, and it judges every row of the specification over the corners and mismatch, and DRC, LVS and extraction of the drawn Gm1. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -91,4 +91,4 @@ In reset (`rst_n` low) `phi1`, `rrl_fast` and `rrl_reset` are high and the rest 
 
 ## Folders
 
-`circuit/` one block a file, `xschem/` the top level and its symbols, `rtl/` the timing generator, `layout/` Gm1's Magic script and its plot script, `benches/` the ngspice testbenches and `measure.py`, `signoff/` the two sign-off configurations (`texfill.toml` for the whole amplifier, `texfill_gm1.toml` for Gm1 alone), their locked limits and the pending list, `tests/` the tests of the measurement code and the planted faults, `doc/` the design review table, the failure notes and the plots in `doc/img/`. `doc/plot_review.py` generates the review plots from the tt run folders of the buffer and residual benches, and `layout/texfill_gm1_png.py` the layout plot with KLayout (each needs matplotlib or KLayout, which nothing else here uses).
+`circuit/` one block a file, `xschem/` the top level and its symbols, `rtl/` the timing generator, `layout/` Gm1's Magic script and its plot script, `benches/` the ngspice testbenches, `measure.py` and `sweeps.py`, `signoff/` the two sign-off configurations (`texfill.toml` for the whole amplifier, `texfill_gm1.toml` for Gm1 alone), their locked limits and the pending list, `tests/` the tests of the measurement code and the planted faults, `doc/` the datasheet, the record of the long sweeps, the design review table, the failure notes and the plots in `doc/img/`. `doc/plot_review.py` generates the review plots from the tt run folders of the buffer and residual benches, `doc/plot_datasheet.py` the datasheet's plots, and `layout/texfill_gm1_png.py` the layout plot with KLayout, which nothing else here uses.
