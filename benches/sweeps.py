@@ -383,7 +383,9 @@ def set_report(title, info, folder, names, judged, look, look_words, plot=True):
 
 
 def number_cells(figures, name):
-    return formatted(figures[name], 4) if figures else ""
+    if not figures:
+        return ""
+    return f"{figures[name]:.0f}" if abs(figures[name]) >= 1000 else formatted(figures[name], 4)
 
 
 def residual_words(reading):
@@ -419,7 +421,19 @@ def mismatch_item(item, command, args, title, names, judged, look, look_words):
     info = ROOT / RUNS / f"{item}.info"
     if not args.record_only:
         run_logged(command, info, ROOT / RUNS / f"{item}.log")
-    return set_report(title, read_info(info), ROOT / RUNS / item / "spec" / item, names, judged, look, look_words)
+    body, complete = set_report(title, read_info(info), ROOT / RUNS / item / "spec" / item, names, judged, look, look_words)
+    return body + verdicts(ROOT / RUNS / f"{item}.log"), complete
+
+
+def verdicts(log):
+    """The rows that signoff judged in the run, as it printed them, which explain its exit code."""
+    if not log.is_file():
+        return f"\nThe log `{shown(log)}` is missing.\n"
+    rows = [line.strip() for line in log.read_text(errors="replace").replace("\0", "").splitlines() if line.startswith("row ")]
+    if not rows:
+        return f"\nsignoff printed no judged row in `{shown(log)}`.\n"
+    return "\nsignoff judged these rows in the run, and they set its exit code:\n\n" + \
+        "\n".join(f"- {row}" for row in rows) + "\n"
 
 
 # COMMON-MODE SWEEP
