@@ -28,10 +28,13 @@ LOAD = 10e-12
 RECORD_PERIODS = 20  # chop periods, 1 ms
 GLITCH_GRID = 10e-9  # the glitch testbench writes its output every 10 ns
 
-FILL_OFF_TERMS = ("gm1_offset_ripple", "rrl_path", "spike_level", "spike_vd", "spike_slope", "input_chopper_charge")
+FILL_OFF_TERMS = (
+    "gm1_offset_ripple", "rrl_path", "spike_level", "spike_vd", "spike_slope", "input_chopper_charge",
+    "gm1_large_signal",
+)
 FILL_ON_TERMS = (
     "gm1_offset_ripple", "rrl_path", "reconnection_level", "reconnection_signal", "eps",
-    "gm2_offset_and_edges", "gm2_vd_edges", "input_chopper_charge", "gm2_input_charge",
+    "gm2_offset_and_edges", "gm2_vd_edges", "input_chopper_charge", "gm2_input_charge", "gm1_large_signal",
 )
 
 
@@ -68,6 +71,14 @@ class Loop:
         matrices = s[:, None, None] * np.eye(3) - self.a
         solved = np.linalg.solve(matrices, np.broadcast_to(self.b, matrices.shape))
         return solved[:, 2, :]
+
+    def step_matrices(self, step):
+        """Exact discrete-time update of the states over one step, and of a held current into vm."""
+        values, vectors = np.linalg.eig(self.a)
+        inverse = np.linalg.inv(vectors)
+        update = (vectors @ np.diag(np.exp(values * step)) @ inverse).real
+        held = np.linalg.solve(self.a, (update - np.eye(3)) @ self.b[:, 1])
+        return update, held
 
     def respond(self, inputs):
         """Periodic steady-state out for inputs of shape (3, samples) over one record."""
@@ -195,8 +206,100 @@ def build_terms(params, record, fill, eps):
             zero,
             transition_sum("gm2_inn_level", "gm2_inn_vd"),
         )
-    order = FILL_ON_TERMS if fill else FILL_OFF_TERMS
+    order = [name for name in (FILL_ON_TERMS if fill else FILL_OFF_TERMS) if name in terms]
     return loop, {name: np.array(terms[name]) for name in order}
+
+
+# LARGE SIGNAL
+def gm1_memory(params, record, fill):
+    """Gm1's lost current per volt (spike_vd) placed at every transition, and where it is held.
+
+    The shape is measured with a static Vd. Gm1 gives no current in the dead time whatever Vd
+    does there, so up to the make the shape multiplies the Vd of the moment. After the make the
+    internal nodes settle from their state at the make, so the shape multiplies the Vd held there.
+    """
+    shape = np.zeros(record.samples)
+    held = np.zeros(record.samples, dtype=bool)
+    make = np.zeros(record.samples, dtype=bool)
+    if fill:
+        return shape, held, make
+    source, _, _, _ = tone_response(Loop(params), record)
+    shapes = np.array(params["transition"]["shapes"]["gm1_off_vd"])
+    levels = np.array(params["transition"]["levels"])
+    start = transitions.SPAN[0] * STEPS
+    pieces = []
+    for opening, direction in zip(record.openings, record.directions):
+        index = int(round(opening * STEPS))
+        values = sum(weight * shapes[which, direction] for which, weight in level_weights(levels, 0.6 + source[index]).items())
+        pieces.append((index + start, values))
+        moment = index + int(round(transitions.MAKE * STEPS))
+        make[moment % record.samples] = True
+        held[(moment + 1 + np.arange(transitions.SPAN[1] * STEPS - int(round(transitions.MAKE * STEPS)))) % record.samples] = True
+    return record.place(pieces), held, make
+
+
+def compressed(curve, vd, level):
+    """Gm1's output current over its small-signal gm, as a Vd, from the large-signal curve."""
+    levels = np.asarray(curve["levels"])
+    grid = np.asarray(curve["vd"])
+    table = np.asarray(curve["effective_vd"])
+    vd = np.clip(vd, grid[0], grid[-1])
+    total = 0.0
+    for which, weight in level_weights(levels, level).items():
+        total = total + weight * np.interp(vd, grid, table[which])
+    return total
+
+
+def large_signal_current(params, loop, record, vd, level, memory, departure):
+    """Current into vm that the linear loop lacks, self-consistent with out.
+
+    Gm1's current is gm1 times the compressed Vd, plus its lost current per volt times the
+    compressed Vd of the moment or of the make (gm1_memory). The linear terms already carry
+    gm1 Vd and the lost current at the opening's Vd (departure), so those are taken off. The loop
+    is stepped twice round the record, so that the second pass starts from a settled state.
+    """
+    curve = params["gm1_curve"]
+    grid = np.asarray(curve["vd"], dtype=float)
+    spacing = float(grid[1] - grid[0])
+    if len(grid) < 3 or not np.allclose(np.diff(grid), spacing, rtol=1e-6, atol=1e-12):
+        raise ModelError("the Gm1 large-signal curve must be on an even Vd grid of three points or more")
+    levels = np.asarray(curve["levels"], dtype=float)
+    tables = [list(map(float, row)) for row in np.asarray(curve["effective_vd"], dtype=float)]
+    last = len(grid) - 1
+    clipped = np.clip(level, levels[0], levels[-1])
+    lower = np.clip(np.searchsorted(levels, clipped, side="right") - 1, 0, len(levels) - 2)
+    fraction = (clipped - levels[lower]) / (levels[lower + 1] - levels[lower])
+
+    update, hold = loop.step_matrices(STEP)
+    (u00, u01, u02), (u10, u11, u12), (u20, u21, u22) = update.tolist()
+    h0, h1, h2 = hold.tolist()
+    gm1, first = float(params["gm1"]), float(grid[0])
+    shape, held, make = memory
+    vd_list, shape_list, departure_list = vd.tolist(), shape.tolist(), departure.tolist()
+    held_list, make_list = held.tolist(), make.tolist()
+    lower_list, fraction_list = lower.tolist(), fraction.tolist()
+    current = [0.0] * record.samples
+    x0 = x1 = x2 = 0.0
+    at_make = 0.0
+    for _ in range(2):
+        for k in range(record.samples):
+            v = vd_list[k] - x2
+            position = min(max((v - first) / spacing, 0.0), last - 1e-9)
+            j = int(position)
+            part = position - j
+            below, above = tables[lower_list[k]], tables[lower_list[k] + 1]
+            low = below[j] + part * (below[j + 1] - below[j])
+            high = above[j] + part * (above[j + 1] - above[j])
+            effective = low + fraction_list[k] * (high - low)
+            if make_list[k]:
+                at_make = effective
+            memory_vd = at_make if held_list[k] else effective
+            extra = gm1 * (effective - v) + shape_list[k] * memory_vd - departure_list[k]
+            current[k] = extra
+            x0, x1, x2 = (u00 * x0 + u01 * x1 + u02 * x2 + h0 * extra,
+                          u10 * x0 + u11 * x1 + u12 * x2 + h1 * extra,
+                          u20 * x0 + u21 * x1 + u22 * x2 + h2 * extra)
+    return np.array(current)
 
 
 def tone_phasor(record, values, frequency):
@@ -213,8 +316,16 @@ def evaluate(params, fill, eps=None, periods=RECORD_PERIODS, tone=TONE):
     eps = params["eps_worst"] if eps is None else eps
     loop, terms = build_terms(params, record, fill, eps)
     errors = {name: loop.respond(inputs) for name, inputs in terms.items()}
+    source, ideal, vd, _ = tone_response(loop, record)
+
+    # Gm1 compression, from the Vd of every linear term
+    inputs = np.sum([terms[name][0] for name in terms], axis=0)
+    linear_vd = vd + inputs - np.sum(list(errors.values()), axis=0)
+    departure = terms["spike_vd"][1] if "spike_vd" in terms else np.zeros(record.samples)
+    extra = large_signal_current(params, loop, record, linear_vd, 0.6 + source + inputs, gm1_memory(params, record, fill), departure)
+    zero = np.zeros(record.samples)
+    errors["gm1_large_signal"] = loop.respond(np.array([zero, extra, zero]))
     total = np.sum(list(errors.values()), axis=0)
-    _, ideal, _, _ = tone_response(loop, record)
     return record, errors, total, ideal
 
 
@@ -326,6 +437,31 @@ def transition_shapes(setup):
     }
 
 
+def gm1_curve(setup):
+    """Gm1's output current against Vd at each level, as the Vd that its small-signal gm would need."""
+    folder, _ = blocks.run("model_gm1_large.sp", setup, "gm1_large")
+    curves, grid = [], None
+    for level in transitions.LEVELS:
+        sweep, currents = blocks.read_wrdata(folder / f"large_{level:g}", 1)
+        effective = curve_from_sweep(sweep, currents[:, 0], f"model_gm1_large.sp at {level:g} V")
+        if grid is not None and (len(sweep) != len(grid) or not np.allclose(sweep, grid)):
+            raise ModelError(f"model_gm1_large.sp: the Vd sweep at {level:g} V differs from the first level's")
+        grid = sweep
+        curves.append(effective.tolist())
+    return {"levels": list(transitions.LEVELS), "vd": grid.tolist(), "effective_vd": curves}
+
+
+def curve_from_sweep(sweep, current, source):
+    """Current less its value at Vd = 0, over the slope there."""
+    middle = int(np.argmin(np.abs(sweep)))
+    if abs(sweep[middle]) > 1e-9 or middle == 0 or middle == len(sweep) - 1:
+        raise ModelError(f"{source}: the Vd sweep must hold 0 V inside its range")
+    slope = (current[middle + 1] - current[middle - 1]) / (sweep[middle + 1] - sweep[middle - 1])
+    if slope >= 0:
+        raise ModelError(f"{source}: Gm1 does not pull vm down for a positive Vd (slope {slope:.3g} S)")
+    return (current - current[middle]) / slope
+
+
 def measure_parameters(setup, mismatch=True, corner=""):
     stage = output_stage(setup)
     gms = gm_and_offsets(setup)
@@ -346,6 +482,7 @@ def measure_parameters(setup, mismatch=True, corner=""):
         "noise_nv": noise(setup),
         "output": stage,
         "transition": shapes,
+        "gm1_curve": gm1_curve(setup),
     }
     params.update(ripple_loop(setup))
     return params
@@ -359,7 +496,7 @@ def load_parameters(path):
         params = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ModelError(f"{path}: not a parameter file ({error})") from None
-    needed = ["gm1", "eps_nominal", "eps_worst", "vos1", "vos2", "f_u", "rrl_loop_dc", "noise_nv", "output", "transition"]
+    needed = ["gm1", "eps_nominal", "eps_worst", "vos1", "vos2", "f_u", "rrl_loop_dc", "noise_nv", "output", "transition", "gm1_curve"]
     missing = [name for name in needed if name not in params]
     if missing:
         raise ModelError(f"{path}: no {', '.join(missing)}")

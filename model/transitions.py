@@ -7,6 +7,7 @@ STEPS = 128  # samples a clock period on the model's grid
 STEP = CLOCK_PERIOD / STEPS
 LEVELS = (0.4, 0.6, 0.8)
 OPENINGS = (16, 40)  # window openings in the deck, clock periods
+MAKE = 1.0  # clock periods from the window opening to the make of Gm1's choppers
 VD_STEP = 10e-3
 SLOPE = 2e4
 SPAN = (-12, 10)  # clock periods kept around each window opening

@@ -33,7 +33,14 @@ def single_pole_params():
         "noise_nv": 40.0,
         "output": {"rz": 1.0, "cc": CC, "c_vm": 1e-15, "c_out": 0.0, "gm_out": 1.0, "g_out": 0.0},
         "transition": {"levels": [0.4, 0.6, 0.8], "shapes": {name: zero for name in transitions.SHAPES}},
+        "gm1_curve": linear_curve(),
     }
+
+
+def linear_curve(gain=1.0):
+    """A Gm1 large-signal curve of `gain` times its small-signal gm at every Vd and level."""
+    grid = np.linspace(-0.3, 0.3, 61)
+    return {"levels": [0.4, 0.6, 0.8], "vd": grid.tolist(), "effective_vd": [(gain * grid).tolist()] * 3}
 
 
 def set_shape(params, name, values):
@@ -64,9 +71,10 @@ def test_fixed_charge_each_transition_shifts_out_by_charge_rate_over_gm1():
 def test_charge_in_proportion_to_vd_gives_the_aliased_tone_by_hand():
     # Q = k Vd at each transition samples the 79 kHz Vd at 40 kHz, so a 1 kHz alias of the same
     # amplitude carries k 2 FCH |Vd| of current, and out moves by that over |gm1|.
+    # The charge lands after the make, where the model holds the Vd of the make.
     params = single_pole_params()
     per_volt = 1e-12
-    set_shape(params, "gm1_off_vd", pulse(per_volt))
+    set_shape(params, "gm1_off_vd", pulse(per_volt, start_clock=2.0))
     amplitude, shares = model.imd(params, fill=False)
     ratio = model.TONE / (-GM1 / (2 * math.pi * CC))
     vd = model.AMPLITUDE * ratio / math.sqrt(1 + ratio ** 2)
@@ -78,7 +86,9 @@ def test_charge_in_proportion_to_vd_gives_the_aliased_tone_by_hand():
 
 def test_dead_time_tone_falls_with_fill_in():
     # Gm1 gives no current in the dead time (a departure of -gm1 Vd from T/2 to T), the window
-    # hands vm to Gm2 with a 1 % larger gm.
+    # hands vm to Gm2 with a 1 % larger gm. Out stands still in the dead time while the input
+    # moves, so the lost charge is gm1 (Vd T/2 + dVin/dt (T/2)^2 / 2). Vd is dVin/dt over the
+    # loop's unity-gain frequency, so the second part adds wu T/4 to the first.
     params = single_pole_params()
     dead = np.zeros(SAMPLES)
     dead[FIRST + transitions.STEPS // 2:FIRST + transitions.STEPS] = -GM1
@@ -90,7 +100,8 @@ def test_dead_time_tone_falls_with_fill_in():
     dead_time = transitions.CLOCK_PERIOD / 2
     ratio = model.TONE / (-GM1 / (2 * math.pi * CC))
     vd = model.AMPLITUDE * ratio / math.sqrt(1 + ratio ** 2)
-    assert off == pytest.approx(dead_time * 2 * model.CHOP_FREQUENCY * vd, rel=0.05)
+    unity = -GM1 / CC
+    assert off == pytest.approx(dead_time * 2 * model.CHOP_FREQUENCY * vd * (1 + unity * dead_time / 2), rel=0.05)
 
 
 def test_worst_eps_keeps_the_largest_magnitude_in_either_order():
