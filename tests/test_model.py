@@ -1,6 +1,7 @@
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -102,6 +103,76 @@ def test_dead_time_tone_falls_with_fill_in():
     vd = model.AMPLITUDE * ratio / math.sqrt(1 + ratio ** 2)
     unity = -GM1 / CC
     assert off == pytest.approx(dead_time * 2 * model.CHOP_FREQUENCY * vd * (1 + unity * dead_time / 2), rel=0.05)
+
+
+class FrozenLoop:
+    """A loop whose out never moves, so that Gm1's extra current can be read open loop."""
+
+    def step_matrices(self, step):
+        return np.zeros((3, 3)), np.zeros(3)
+
+
+def test_gm1_gives_nothing_in_the_dead_time_and_holds_the_make_vd_after_it():
+    samples = 400
+    record = SimpleNamespace(samples=samples)
+    params = {"gm1": GM1, "gm1_curve": linear_curve()}
+    vd = 1e-4 * np.arange(samples)  # a ramp of 0.1 mV a sample
+    opening, make = 100, 150
+    shape = np.zeros(samples)
+    shape[120:150] = -GM1  # dead time
+    shape[150:200] = -GM1 / 2  # settling
+    held = np.zeros(samples, dtype=bool)
+    held[151:260] = True
+    moment = np.zeros(samples, dtype=bool)
+    moment[make] = True
+    departure = shape * vd[opening]
+    extra = model.large_signal_current(params, FrozenLoop(), record, vd, np.full(samples, 0.6), (shape, held, moment), departure)
+    total = GM1 * vd + departure + extra
+    assert np.allclose(total[120:150], 0.0, atol=1e-15)
+    assert total[170] == pytest.approx(GM1 * vd[170] - GM1 / 2 * vd[make], rel=1e-9)
+    assert extra[170] == pytest.approx(-GM1 / 2 * (vd[make] - vd[opening]), rel=1e-9)
+    assert np.allclose(extra[:120], 0.0, atol=1e-15)
+
+
+def test_compressed_gm1_draws_half_the_current_open_loop():
+    samples = 50
+    record = SimpleNamespace(samples=samples)
+    params = {"gm1": GM1, "gm1_curve": linear_curve(0.5)}
+    vd = np.linspace(-0.02, 0.03, samples)
+    none = (np.zeros(samples), np.zeros(samples, dtype=bool), np.zeros(samples, dtype=bool))
+    extra = model.large_signal_current(params, FrozenLoop(), record, vd, np.full(samples, 0.6), none, np.zeros(samples))
+    assert np.allclose(extra, -0.5 * GM1 * vd, rtol=1e-9, atol=1e-15)
+    assert extra[-1] > 0  # less pull-down than gm1 gives, for a negative gm1
+
+
+def test_half_gm1_curve_gives_the_loop_of_half_gm1_at_the_tone():
+    # With fill-in on and no transition effect, a curve of half the slope is a loop of gm1/2.
+    params = single_pole_params()
+    params["gm1_curve"] = linear_curve(0.5)
+    record, errors, _, _ = model.evaluate(params, fill=True, eps=0.0)
+    full = model.Loop(params).transfer([model.TONE])[0, 0]
+    params["gm1"] = GM1 / 2
+    half = model.Loop(params).transfer([model.TONE])[0, 0]
+    phasor = model.tone_phasor(record, errors["gm1_large_signal"], model.TONE)
+    expected = -1j * model.AMPLITUDE * (half - full)  # a sine input, so out is imag(gain e^jwt)
+    assert abs(phasor - expected) < 0.03 * abs(expected)
+    assert abs(expected) > 1e-3
+
+
+def test_large_signal_curve_needs_zero_vd_a_negative_slope_and_an_even_grid():
+    grid = np.linspace(-0.3, 0.3, 61)
+    effective = model.curve_from_sweep(grid, -40e-6 * np.tanh(grid / 0.05) * 0.05 + 1e-9, "test")
+    assert effective[30] == 0.0
+    # The slope at 0 V is taken over the two neighbouring points, 10 mV either side.
+    assert effective[40] == pytest.approx(0.05 * math.tanh(2.0) * 0.2 / math.tanh(0.2), rel=1e-6)
+    with pytest.raises(ModelError, match="0 V"):
+        model.curve_from_sweep(grid[31:], -40e-6 * grid[31:], "test")
+    with pytest.raises(ModelError, match="does not pull vm down"):
+        model.curve_from_sweep(grid, 40e-6 * grid, "test")
+    params = {"gm1": GM1, "gm1_curve": {"levels": [0.4, 0.6, 0.8], "vd": [-0.1, 0.0, 0.05], "effective_vd": [[-0.1, 0.0, 0.05]] * 3}}
+    none = (np.zeros(4), np.zeros(4, dtype=bool), np.zeros(4, dtype=bool))
+    with pytest.raises(ModelError, match="even Vd grid"):
+        model.large_signal_current(params, FrozenLoop(), SimpleNamespace(samples=4), np.zeros(4), np.full(4, 0.6), none, np.zeros(4))
 
 
 def test_worst_eps_keeps_the_largest_magnitude_in_either_order():

@@ -4,7 +4,7 @@ The model predicts the output error of texfill as a unity-gain buffer for the 79
 
 ## How it works
 
-The loop is Gm1's ideal transconductance into the output stage's two-port (Cc with Rz, the capacitance at vm, the output device's gm and conductance, and the 10 pF load). Everything else enters as a current into vm, a current into out or a voltage at inp, so the loop is linear and time-invariant. The inputs are periodic over a coherent record of 1 ms (79 tone periods, 20 chop periods, one period of 1 kHz), and the loop's periodic response is solved in the frequency domain on a grid of T/128. The tone at 1 kHz is one exact bin, and the glitch is read over 0.4 to 0.9 ms with the transitions placed as in the whole-circuit testbenches.
+The loop is Gm1's ideal transconductance into the output stage's two-port (Cc with Rz, the capacitance at vm, the output device's gm and conductance, and the 10 pF load). Everything else enters as a current into vm, a current into out or a voltage at inp. The loop is linear and time-invariant apart from one term, `gm1_large_signal`, which is solved in time (see below). The inputs are periodic over a coherent record of 1 ms (79 tone periods, 20 chop periods, one period of 1 kHz), and the loop's periodic response is solved in the frequency domain on a grid of T/128. The tone at 1 kHz is one exact bin, and the glitch is read over 0.4 to 0.9 ms with the transitions placed as in the whole-circuit testbenches.
 
 Each chop transition adds a departure from the ideal current. The transition deck holds vm and runs two transitions (phi1 to phi2, then back) at 0.4, 0.6 and 0.8 V, with a static input, with 10 mV of Vd, and with an input ramp. The model adds, at each transition of the record, the departure at the tone's level, Vd and slope at the window opening, interpolated between the three levels. The departures are:
 
@@ -20,6 +20,17 @@ Each chop transition adds a departure from the ideal current. The transition dec
 | `gm2_input_charge` | on | Gm2's bias step coupled into its inputs |
 | `gm1_offset_ripple` | both | Gm1's offset left by the ripple loop, chopped |
 | `rrl_path` | both | The ripple loop integrating the chopped Vd (f_u) |
+| `gm1_large_signal` | both | What the terms above miss of Gm1: no current in the dead time for the Vd of that moment, settling from the Vd at the make, and the compression of its current at large Vd |
+
+### Gm1 through the dead time
+
+The departures above are measured with a static Vd and applied with the Vd at the window opening. In the buffer Vd does not stay put through a fill-off transition. Gm1 gives no current from the break to the make, so out stands still while the input moves, and Vd grows by the input's slope times the dead time (about 0.1 V/us x 195 ns near the tone's zero crossing). The linear terms instead let Gm1 answer that growth as if it were connected, which made the model's glitch recover too early. At ss_cold, where gm1 is lowest and Vd largest, this took the model's fill-off glitch to 27 mV against the transistors' 45 mV.
+
+`gm1_large_signal` therefore takes Gm1's current as gm1 x Vd_c(t) + s(t) x Vd_c(ref), where s(t) is the lost current per volt (`spike_vd`), Vd_c is Vd through Gm1's large-signal curve, and ref is the moment itself up to the make (T after the opening, when the second phase rises) and the make from then on. Up to the make this is zero in the dead time whatever Vd does. After the make the internal nodes settle from their state at the make, so the settling follows the Vd held there. The term is the difference from the linear terms, and the loop is stepped in time with it (exact steps of T/128 over two rounds of the record, the second of which is kept), because the term depends on out.
+
+The large-signal curve comes from `model/model_gm1_large.sp`, a DC sweep of Vd from -0.3 to 0.3 V with vm held and the choppers static. Gm1's output current limits near 1.4 uA at ss_cold and 0.4 V, so it falls 17 % short of gm1 x Vd at 50 mV there. With fill-in on, Gm2 drives vm in the window with the same input arrangement at the same full current, and it is taken to follow Gm1's curve.
+
+A deck of Gm1 alone with vm held and a differential ramp through one transition (0.025 and 0.1 V/us from the opening, run at tt and ss_cold while this term was written and not kept in the repository) gave no current from the break to the make for either ramp, and from the make on followed the held-Vd form above more closely than Gm1 answering the Vd of the moment.
 
 The input charge is measured with the inputs behind the 1 kOhm source and a stand-in of the out node (10 pF and 3 kOhm, near 1/gm of the output stage), because the charge that the input chopper draws depends on the impedance it meets. With the inputs held by ideal sources it came out about three times too large against the glitch waveforms.
 
@@ -34,6 +45,7 @@ The white noise floor is the input-referred density at 100 kHz from `.noise` wit
 | `model/model_rrl.sp` | The ripple loop's gain around Gm1 with the choppers held: f_u from the gain at 1 Hz, the DC gain at 10 mHz |
 | `model/model_noise.sp` | The input-referred white noise at 100 kHz |
 | `model/model_transition.sp` | The departures above, at three levels |
+| `model/model_gm1_large.sp` | Gm1's output current against Vd at the three levels, for `gm1_large_signal` |
 
 The IMD rows take eps of largest magnitude from the fixed-seed set. The mismatch header is the corner's header with `MC_MM_SWITCH=1` and the seed set, and the eps deck keeps the Gm2 block testbench's order of instances and kit devices ahead of its own, so that a seed draws the same mismatch in both. The glitch agreement takes the nominal eps, because the glitch testbench is nominal.
 
@@ -45,7 +57,9 @@ The IMD rows take eps of largest magnitude from the fixed-seed set. The mismatch
 
 ## Limits of the model
 
-- The departures are linear in Vd and slope about each of three levels, and are interpolated between levels. At the 0.4 V level the model's fill-off glitch is smaller in the dead time and larger after the make than the transistors', and the largest glitch, at the tone's zero crossing, agrees.
+- The departures are linear in Vd and slope about each of three levels, and are interpolated between levels. Only Gm1's own current goes through the large-signal curve, and the departures' shapes stay those of the 10 mV case.
+- Gm1's settling after the make is taken to follow the Vd held at the make. In the transistors it follows the whole path of Vd, so this form and the linear one bound it from two sides.
+- With fill-in on, Gm2's compression in the window is taken from Gm1's curve, not measured.
 - Gm2's shapes are those of the deck's second transition for both directions, because the first follows the operating point and shows an event at 0.4 V that neither the second transition nor the glitch testbench has. Gm2 idles only 11 T before that transition against 51 T in the circuit.
 - The ripple loop's gain is measured with the choppers held, which is an upper bound of its gain with them running.
 - The transition deck runs at reltol 1e-4. At tt the model's glitch moved 0.4 dB and its tone at 4FCH-Fin 1 dB from 1e-5.
@@ -53,29 +67,27 @@ The IMD rows take eps of largest magnitude from the fixed-seed set. The mismatch
 
 ## Results
 
-The figures below are from the model bench, `signoff sim signoff/texfill.toml model --corner CORNER --samples 0 -j 1`, of commit 3282d24, with Gm1 extracted and the other blocks from their netlists. eps is the largest of the eps deck's 8 seeds at that corner. At tt these seeds give exactly the eps of the Gm2 block testbench's `--samples 8` (-1.97, 0.40, 0.97, 2.31, 0.63, 1.28, -2.54 and 0.39 %).
+The figures below are from the model bench, `signoff sim signoff/texfill.toml model --corner CORNER --samples 0 -j 1`, of commit 48a55f0, read with `python3 model/texfill_model.py terms --params build/imd_CORNER/spec/model/CORNER/model_params.json --fill on` (or `off`). They are from the model, with Gm1 extracted and the other blocks from their netlists. eps is the largest of the eps deck's 8 seeds at that corner.
 
 | Figure (model) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Tone at 4FCH-Fin, fill-in on | -82.1 dBc | -74.2 dBc | -86.6 dBc | at most -80 dBc |
-| Tone at 4FCH-Fin, fill-in off | -56.6 dBc | -54.0 dBc | -60.5 dBc | |
-| Improvement | 25.5 dB | 20.2 dB | 26.0 dB | at least 14 dB |
-| eps, worst of 8 | -2.54 % | -3.74 % | -2.14 % | |
+| Tone at 4FCH-Fin, fill-in on | -82.0 dBc | -73.4 dBc | -86.5 dBc | at most -80 dBc |
+| Tone at 4FCH-Fin, fill-in off | -50.8 dBc | -47.6 dBc | -53.6 dBc | |
+| Improvement | 31.2 dB | 25.8 dB | 32.9 dB | at least 14 dB |
 | eps term | 12.5 uV | 26.4 uV | 7.1 uV | |
-| Gm1 reconnection, signal part | 1.1 uV | 11.1 uV | 0.9 uV | |
-| Ripple loop path (f_u) | 4.3 uV (21.5 Hz) | 4.9 uV (16.9 Hz) | 3.6 uV (26.8 Hz) | |
-| Fill-off spike per Vd (lost time) | 460 ns | 461 ns | 414 ns | |
-| Run time on one core | 6.7 min | 7.2 min | 6.8 min | 15 min |
+| `gm1_large_signal`, fill-in off / on | 290 / 0.26 uV | 445 / 3.7 uV | 234 / 0.11 uV | |
+| Run time on one core | 6.3 min | 6.6 min | 5.4 min | 15 min |
 
-The tone misses the specification's -80 dBc at ss_cold, where eps and Gm1's reconnection charge set it, and the stretch of -95 dBc at every corner. The fill-off tone agrees with the hand estimate (195 ns + 2 tau1) x 2 FCH x Vd, with tau1 near 130 ns at tt.
+The tone with fill-in on misses the specification's -80 dBc at ss_cold, where eps sets it, and the stretch of -95 dBc at every corner. With fill-in off the tone is about 6 dB higher than with commit 3282d24, because the charge lost in the dead time now grows with Vd there (a factor near 1 + wu T/4 on the hand estimate).
 
-The glitch agreement was run with `python3 model/glitch_gap.py --folder F` on copies of the glitch testbench's run folders of commit 8ea210a (Gm1 extracted), with the header read from each folder's run.sp and the model of commit 3282d24.
+The glitch agreement was run with `python3 model/glitch_gap.py --folder F` on copies of the glitch testbench's run folders of commit 8ea210a (Gm1 extracted), with the header read from each folder's run.sp and the model of commit 48a55f0.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Transistors, off / on | 44.2 / 3.56 mV | 45.0 / 3.05 mV | 44.5 / 3.82 mV |
-| Model, off / on | 46.9 / 4.18 mV | 27.1 / 3.70 mV | 43.4 / 5.28 mV |
-| Improvement, transistors / model | 21.9 / 21.0 dB | 23.4 / 17.3 dB | 21.3 / 18.3 dB |
-| gap_db | 0.9 dB | 6.1 dB | 3.0 dB |
+| Model, off / on | 53.3 / 4.18 mV | 44.3 / 3.75 mV | 57.7 / 5.29 mV |
+| Improvement, transistors / model | 21.9 / 22.1 dB | 23.4 / 21.4 dB | 21.3 / 20.8 dB |
+| gap_db | 0.24 dB | 1.94 dB | 0.57 dB |
+| Run time on one core | 5.0 min | 5.8 min | 4.6 min |
 
-At tt and ff_hot the model follows the transistors' waveforms where the glitch peaks, at the tone's zero crossing. At ss_cold its fill-off glitch there peaks at 27 mV against 45 mV and ends sooner. We have not found the cause. The model's loop is linear about the operating point, and a limit of Gm1's output current while the loop recovers would make the transistors' glitch larger and longer, as seen, but this has not been checked. `model_agreement` therefore misses at ss_cold and, by 0.03 dB, at ff_hot.
+`model_agreement` is therefore met at every corner. The agreement of the peaks hides two misses. The transistors' fill-off glitch is near 44 mV at one zero crossing of the tone and near 25 mV at the other, and the model does not show that difference, so at ss_cold its largest glitch comes from the other zero crossing. The model's fill-on glitch at ff_hot is set by the input chopper's charge, which is about twice the transistors' there.
