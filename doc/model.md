@@ -28,7 +28,7 @@ The departures above are measured with a static Vd and applied with the Vd at th
 
 `gm1_large_signal` therefore takes Gm1's current as gm1 x Vd_c(t) + s(t) x Vd_c(ref), where s(t) is the lost current per volt (`spike_vd`), Vd_c is Vd through Gm1's large-signal curve, and ref is the moment itself up to the make (T after the opening, when the second phase rises) and the make from then on. Up to the make this is zero in the dead time whatever Vd does. After the make the internal nodes settle from their state at the make, so the settling follows the Vd held there. The term is the difference from the linear terms, and the loop is stepped in time with it (exact steps of T/128 over two rounds of the record, the second of which is kept), because the term depends on out.
 
-The large-signal curve comes from `model/model_gm1_large.sp`, a DC sweep of Vd from -0.3 to 0.3 V with vm held and the choppers static. Gm1's output current limits near 1.4 uA at ss_cold and 0.4 V, so it falls 17 % short of gm1 x Vd at 50 mV there. With fill-in on, Gm2 drives vm in the window with the same input arrangement at the same full current, and it is taken to follow Gm1's curve.
+The large-signal curve comes from `model/model_gm1_large.sp`, a DC sweep of Vd from -0.3 to 0.3 V with vm held and the choppers static. Gm1's output current limits at a few microamps, lowest at ss_cold, so it compresses well before the largest Vd of a fill-off transition. With fill-in on, Gm2 drives vm in the window with the same input arrangement at the same full current, and it is taken to follow Gm1's curve.
 
 A deck of Gm1 alone with vm held and a differential ramp through one transition (0.025 and 0.1 V/us from the opening, run at tt and ss_cold while this term was written and not kept in the repository) gave no current from the break to the make for either ramp, and from the make on followed the held-Vd form above more closely than Gm1 answering the Vd of the moment.
 
