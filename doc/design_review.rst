@@ -208,7 +208,7 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
    * - C5
      - The IMD rows never sample the Gm1/Gm2 mismatch that dominates the tone.
      - high
-     - The model bench runs the Gm2 block's eps deck for seeds 1 to 8 at each corner, with the Gm2 block testbench's order of instances, so that a seed gives every device the draw that it gets there, and the IMD rows take the worst.
+     - The model bench runs the Gm2 block's eps deck for seeds 1 to 8 at each corner, with the Gm2 block testbench's order of instances, so that a seed gives every device the draw that it gets there, and the IMD rows take the seed whose fill-on tone is largest, because the sign of eps matters against Gm1's reconnection charge.
      - ``gm2_block`` with 8 samples against the model's eps deck at tt, and the IMD rows.
      - Fixed. At tt the model's eight eps values equal those of ``gm2_block --samples 8`` (-1.97 to 2.31 %, worst -2.54 %). The rows run at each corner with that corner's seeds, and ss_cold gives the missed ``imd`` (row 5).
 

@@ -549,12 +549,21 @@ def print_lines(lines):
         print(f"{name} = {value:.6g}")
 
 
+def worst_tone_eps(params, samples):
+    """The eps of the set whose fill-on tone is largest. Other fill-on terms add to the eps term
+    with their own phase, so the sign of eps matters as well as its size."""
+    if not samples:
+        raise ModelError("no mismatch samples to take the worst from")
+    return max(samples, key=lambda eps: imd(params, fill=True, eps=eps)[0])
+
+
 def bench(arguments):
     import os
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     setup = blocks.Setup.from_environment(folder)
     params = measure_parameters(setup, mismatch=True, corner=os.environ.get("SIGNOFF_CORNER", ""))
+    params["eps_worst"] = worst_tone_eps(params, params["eps_samples"])
     (folder / "model_params.json").write_text(json.dumps(params))
     lines = parameter_lines(params)
     off, off_lines = term_lines(params, False, params["eps_worst"], "imd_off")

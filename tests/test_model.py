@@ -183,6 +183,16 @@ def test_worst_eps_keeps_the_largest_magnitude_in_either_order():
         model.largest([])
 
 
+def test_worst_tone_takes_the_sign_of_eps_into_account(monkeypatch):
+    # A fill-on term of +0.01 in phase with eps: -0.02 gives the larger tone than +0.025.
+    monkeypatch.setattr(model, "imd", lambda params, fill, eps: (abs(eps - 0.01), {}))
+    assert model.worst_tone_eps({}, [0.025, -0.02]) == -0.02
+    assert model.worst_tone_eps({}, [-0.02, 0.025]) == -0.02
+    assert model.worst_tone_eps({}, [0.04, -0.02]) == 0.04
+    with pytest.raises(ModelError):
+        model.worst_tone_eps({}, [])
+
+
 def test_record_must_hold_whole_tone_periods():
     with pytest.raises(ModelError, match="whole periods"):
         model.Record(periods=1, tone=79e3)

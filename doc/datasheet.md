@@ -74,7 +74,7 @@ The fill-in duty cycle is 2 T of 64 T (3.1 %), and `bias_en` is high for 13 T of
 
 ## Electrical characteristics
 
-Every figure below is from ngspice in one whole sign-off run, `signoff run signoff/texfill.toml`, of commit 8ea210a on a clean clone, the run that the README's results table reports. In every whole-circuit bench Gm1 is simulated from its drawn layout with extracted capacitance (kind "extracted" below), and the other blocks from their netlists with estimated wire loads. The mismatch rows take 8 fixed-seed samples at tt. The noise figure is an estimate from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. The model rows wait for the error-and-noise model, which is not built.
+Every figure below is from ngspice in one whole sign-off run, `signoff run signoff/texfill.toml`, of commit 8ea210a on a clean clone, the run that the README's results table reports. In every whole-circuit bench Gm1 is simulated from its drawn layout with extracted capacitance (kind "extracted" below), and the other blocks from their netlists with estimated wire loads. The mismatch rows take 8 fixed-seed samples at tt. The noise figure is an estimate from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. The model rows are from the model bench and `model/glitch_gap.py` with the model of commit 48a55f0, whose block simulations use the extracted Gm1.
 
 | Row | Bench | tt | ss_cold | ff_hot | Limit | Met | Kind |
 |---|---|---|---|---|---|---|---|
@@ -89,11 +89,11 @@ Every figure below is from ngspice in one whole sign-off run, `signoff run signo
 | Phase margin, Gm1 holding (`pm_gm1`) | pm | 65.0 deg | 71.4 deg | 58.0 deg | at least 55 deg | yes | extracted |
 | Phase margin, Gm2 holding (`pm_gm2`) | pm | 68.7 deg | 76.8 deg | 62.2 deg | at least 55 deg | yes | extracted |
 | Bias start-up (`startup`) | startup | 5.39 us | 6.33 us | 4.49 us | at most 50 us | yes | extracted |
-| Tone at 4FCH-Fin, fill-in on (`imd`) | model | not built | | | at most -80 dBc | pending | model |
-| Tone at 4FCH-Fin, below fill-in off (`imd_improvement`) | model | not built | | | at least 14 dB | pending | model |
-| Model against the transistors' glitch improvement (`model_agreement`) | glitch, model | not built | | | within 3 dB | pending | model |
+| Tone at 4FCH-Fin, fill-in on (`imd`) | model | -82.0 dBc | -73.4 | -86.5 | at most -80 dBc | no, at ss_cold | model (48a55f0) |
+| Tone at 4FCH-Fin, below fill-in off (`imd_improvement`) | model | 31.2 dB | 25.8 | 32.9 | at least 14 dB | yes | model (48a55f0) |
+| Model against the transistors' glitch improvement (`model_agreement`) | glitch, model | 0.24 dB | 1.94 | 0.57 | within 3 dB | yes | model (48a55f0) against the extracted run |
 
-The stretch rows gate nothing. The residual offset's stretch (`offset_stretch`, at most 10 uV worst of 8) is missed at 65.7 uV in the same run, and the model's stretch (`imd_stretch`, at most -95 dBc) is not built. The offset with mismatch misses its row because Gm2's own offset reaches the output for the 3.1 % of the time that Gm2 holds `vm`. The failure notes keep the three attempts at it under Gm2 offset nulling.
+The stretch rows gate nothing. The residual offset's stretch (`offset_stretch`, at most 10 uV worst of 8) is missed at 65.7 uV in the same run, and the model's stretch (`imd_stretch`, at most -95 dBc) is missed at every corner (-82.0, -73.4 and -86.5 dBc). The offset with mismatch misses its row because Gm2's own offset reaches the output for the 3.1 % of the time that Gm2 holds `vm`. The failure notes keep the three attempts at it under Gm2 offset nulling.
 
 The larger fixed-seed sets that CI does not run (16 residual samples and 8 glitch samples at tt) are recorded with their commands in the Long sweeps record, which `make sweeps` writes.
 
@@ -137,7 +137,7 @@ The residual bench holds the buffer's input at 0.6 V through 1 kOhm for 0.6 ms, 
 
 ### Model spectrum
 
-The plot of the model's spectrum near 4FCH-Fin with fill-in off and on is not drawn yet, because the error-and-noise model is not built. The plot script skips it and prints that reason until the spectra of `make sweeps ITEMS=spectra` exist.
+The plot of the model's spectrum near 4FCH-Fin with fill-in off and on is not drawn yet, because the spectra item of `make sweeps` has not been run with the model. The plot script skips it and prints that reason until the spectra of `make sweeps ITEMS=spectra` exist.
 
 ### Gm1 layout
 

@@ -47,7 +47,7 @@ The white noise floor is the input-referred density at 100 kHz from `.noise` wit
 | `model/model_transition.sp` | The departures above, at three levels |
 | `model/model_gm1_large.sp` | Gm1's output current against Vd at the three levels, for `gm1_large_signal` |
 
-The IMD rows take eps of largest magnitude from the fixed-seed set. The mismatch header is the corner's header with `MC_MM_SWITCH=1` and the seed set, and the eps deck keeps the Gm2 block testbench's order of instances and kit devices ahead of its own, so that a seed draws the same mismatch in both. The glitch agreement takes the nominal eps, because the glitch testbench is nominal.
+The IMD rows take the eps of the fixed-seed set whose fill-on tone is largest. Gm1's reconnection charge adds to the eps term with its own phase, so a negative eps can give the larger tone where a positive one of greater size partly cancels it (at ss_cold on the eps of 3282d24, +3.6 % would give -82.2 dBc and -3.74 % gives -74.2 dBc). The mismatch header is the corner's header with `MC_MM_SWITCH=1` and the seed set, and the eps deck keeps the Gm2 block testbench's order of instances and kit devices ahead of its own, so that a seed draws the same mismatch in both. The glitch agreement takes the nominal eps, because the glitch testbench is nominal.
 
 ## Commands
 
@@ -67,7 +67,7 @@ The IMD rows take eps of largest magnitude from the fixed-seed set. The mismatch
 
 ## Results
 
-The figures below are from the model bench, `signoff sim signoff/texfill.toml model --corner CORNER --samples 0 -j 1`, of commit 48a55f0, read with `python3 model/texfill_model.py terms --params build/imd_CORNER/spec/model/CORNER/model_params.json --fill on` (or `off`). They are from the model, with Gm1 extracted and the other blocks from their netlists. eps is the largest of the eps deck's 8 seeds at that corner.
+The figures below are from the model bench, `signoff sim signoff/texfill.toml model --corner CORNER --samples 0 -j 1`, of commit 48a55f0, read with `python3 model/texfill_model.py terms --params build/imd_CORNER/spec/model/CORNER/model_params.json --fill on` (or `off`). They are from the model, with Gm1 extracted and the other blocks from their netlists. eps is the largest of the eps deck's 8 seeds at that corner; the rule that takes the seed of the largest tone came after these runs, and at these corners it picks the same seed (the largest magnitude is negative at each).
 
 | Figure (model) | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
