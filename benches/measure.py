@@ -72,15 +72,20 @@ def tone_rms(time, values, frequency):
     return abs(amplitude) / math.sqrt(2)
 
 
-def glitch_peak(time, values, tone=GLITCH_TONE, harmonics=GLITCH_HARMONICS):
-    """Peak of the waveform less a least-squares fit of DC and the tone's first harmonics."""
+def glitch_residue(time, values, tone=GLITCH_TONE, harmonics=GLITCH_HARMONICS):
+    """The waveform less a least-squares fit of DC and the tone's first harmonics."""
     columns = [np.ones_like(time)]
     for order in range(1, harmonics + 1):
         angle = 2 * math.pi * order * tone * time
         columns += [np.cos(angle), np.sin(angle)]
     basis = np.column_stack(columns)
     weights, *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return float(np.max(np.abs(values - basis @ weights)))
+    return values - basis @ weights
+
+
+def glitch_peak(time, values, tone=GLITCH_TONE, harmonics=GLITCH_HARMONICS):
+    """Peak of the waveform less a least-squares fit of DC and the tone's first harmonics."""
+    return float(np.max(np.abs(glitch_residue(time, values, tone, harmonics))))
 
 
 def improvement_db(off, on):

@@ -239,23 +239,12 @@ def residual_look(folder):
             "near_windows_uv": excursion[near].max() * 1e6, "elsewhere_uv": excursion[~near].max() * 1e6}
 
 
-def glitch_residue(time, values, tone=measure.GLITCH_TONE, harmonics=measure.GLITCH_HARMONICS):
-    """The waveform less the least-squares fit of DC and the tone's harmonics that measure.glitch_peak removes."""
-    columns = [np.ones_like(time)]
-    for order in range(1, harmonics + 1):
-        angle = 2 * math.pi * order * tone * time
-        columns += [np.cos(angle), np.sin(angle)]
-    basis = np.column_stack(columns)
-    weights, *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return values - basis @ weights
-
-
 def glitch_look(folder):
     """Peak residue with fill-in off and on, with its time from the nearest window opening in T."""
     time, outputs = measure.window(*measure.read_columns(Path(folder) / "glitch_out.txt", 2), *measure.GLITCH_WINDOW)
     look = {}
     for label, values in zip(("off", "on"), outputs):
-        residue = glitch_residue(time, values)
+        residue = measure.glitch_residue(time, values)
         index = int(np.argmax(np.abs(residue)))
         openings = np.array(window_openings(time[0] - HALF_PERIOD, time[-1] + HALF_PERIOD))
         nearest = openings[np.argmin(np.abs(openings - time[index]))]
@@ -280,7 +269,7 @@ def inspection_plot(folder, look):
         traces = {"out - inp": error}
     else:
         time, outputs = measure.window(*measure.read_columns(folder / "glitch_out.txt", 2), *measure.GLITCH_WINDOW)
-        traces = {f"fill-in {label}, fit removed": glitch_residue(time, values) for label, values in zip(("off", "on"), outputs)}
+        traces = {f"fill-in {label}, fit removed": measure.glitch_residue(time, values) for label, values in zip(("off", "on"), outputs)}
     opening = window_openings(time[0], time[-1])[-2]
     figure, (whole, zoom) = plt.subplots(2, 1, figsize=(8, 6))
     for label, values in traces.items():

@@ -71,7 +71,7 @@ def save(figure, name):
 def transition_traces(folder):
     """Off and on outputs less the tone's fit, from 2 T before to 6 T after the window holding the off peak."""
     time, outputs = measure.window(*measure.read_columns(Path(folder) / "glitch_out.txt", 2), *measure.GLITCH_WINDOW)
-    off, on = (sweeps.glitch_residue(time, values) for values in outputs)
+    off, on = (measure.glitch_residue(time, values) for values in outputs)
     openings = np.array(sweeps.window_openings(time[0] + 2 * T, time[-1] - 6 * T))
     if len(openings) == 0:
         raise PlotError(f"{folder}: no whole chop transition in the glitch window")
