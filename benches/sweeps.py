@@ -557,14 +557,13 @@ def level_at(frequency, level, target):
     return float(level[index]), float(frequency[index])
 
 
-def printed_tone(text, label="4FCH-Fin"):
-    """The dBc figure that the model prints on the line naming `label`."""
+def printed_tone(text, name="tone_4fch_fin_dbc"):
+    """The figure that the model's spectrum command prints as `name = number`."""
     for line in text.splitlines():
-        if label.lower() in line.lower():
-            found = re.search(r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*dBc", line)
-            if found:
-                return float(found[1])
-    raise SweepError(f"the model printed no {label} tone in dBc")
+        found = re.fullmatch(rf"\s*{name}\s*=\s*(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*", line)
+        if found:
+            return float(found[1])
+    raise SweepError(f"the model printed no {name}")
 
 
 def spectra_item(args):

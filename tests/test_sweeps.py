@@ -259,9 +259,10 @@ def test_garbled_spectrum_fails(tmp_path):
 
 
 def test_printed_tone_is_found_and_its_absence_fails():
-    assert sweeps.printed_tone("2FCH-Fin: -71.0 dBc\n4FCH-Fin: -86.25 dBc\n") == -86.25
+    assert sweeps.printed_tone("tone_2fch_fin_dbc = -71.0\ntone_4fch_fin_dbc = -86.25\n") == -86.25
+    assert sweeps.printed_tone("tone_4fch_fin_dbc = -86.25\ntone_2fch_fin_dbc = -71.0\n", "tone_2fch_fin_dbc") == -71.0
     with pytest.raises(sweeps.SweepError):
-        sweeps.printed_tone("2FCH-Fin: -71.0 dBc\n")
+        sweeps.printed_tone("tone_2fch_fin_dbc = -71.0\ntone_4fch_fin_dbc = nan\n")
 
 
 def test_missing_model_parameters_fail(tmp_path):

@@ -137,7 +137,9 @@ The residual bench holds the buffer's input at 0.6 V through 1 kOhm for 0.6 ms, 
 
 ### Model spectrum
 
-The plot of the model's spectrum near 4FCH-Fin with fill-in off and on is not drawn yet, because the spectra item of `make sweeps` has not been run with the model. The plot script skips it and prints that reason until the spectra of `make sweeps ITEMS=spectra` exist.
+The model's spectrum of the output error for the 79 kHz, 0.2 V peak tone at tt, over 1000 tone periods, with fill-in off and on (`make sweeps ITEMS=spectra` on commit 67e10cc, model with Gm1 extracted). The tone at 4FCH-Fin is -50.8 dBc with fill-in off and -82.0 dBc with it on. The floor is the white noise density from `.noise` (an estimate) spread over the record's bins. `doc/sweeps.md` also holds the 39 kHz tone.
+
+![Model spectrum near 4FCH-Fin with fill-in off and on](img/datasheet_spectrum.png)
 
 ### Gm1 layout
 

@@ -9,15 +9,19 @@ from `signoff/texfill.limits.toml`.
 <!-- sweeps: spectra -->
 ## Model spectra, fill-in off and on
 
-Model parameters: `signoff sim signoff/texfill.toml model --corner tt --samples 0 -j 1 --out build/sweeps/spectra/model` on commit acd8b46, started 2026-12-23T08:58:17Z, ended 2026-12-23T08:58:18Z, exit code 2.
+Model parameters: `signoff sim signoff/texfill.toml model --corner tt --samples 0 -j 1 --out build/sweeps/spectra/model` on commit 67e10cc, started 2026-12-23T12:09:36Z, ended 2026-12-23T12:17:13Z, exit code 0.
 
-The item failed: no model parameters (build/sweeps/spectra/model: 0 files named model_params.json, where one was expected). The last lines of the model run were:
+Spectra: `python3 model/texfill_model.py spectrum --params build/sweeps/spectra/model/spec/model/tt/model_params.json --fill FILL --fin FIN --periods 1000 --csv build/sweeps/spectra/spectrum_FILL_FIN.csv` on commit 67e10cc, started 2026-12-23T12:17:13Z, ended 2026-12-23T12:22:14Z.
 
-```
-SIGNOFF ERROR: there is no bench model; there are: buffer, residual, glitch, glitch_single, noise, pm, startup, cm_sweep, gm1_block, gm1_noise, out_block, rrl_block, bias_block, gm2_block, rrl_cmstep
-```
+| Tone | Fill-in | 4FCH-Fin printed, dBc | 4FCH-Fin from the CSV, dBc | Bin, Hz | 2FCH-Fin from the CSV, dBc | Status |
+|---|---|---|---|---|---|---|
+| 79 kHz | off | -50.82 | -50.82 | 1000 | -50.83 | finished |
+| 79 kHz | on | -81.99 | -81.99 | 1000 | -82 | finished |
+| 39 kHz | off | -57.62 | -57.62 | 41000 | -57.63 | finished |
+| 39 kHz | on | -89.38 | -89.37 | 41000 | -86.87 | finished |
 
-No spectrum was run, so no figure of the model exists yet.
+At 79 kHz the tone with fill-in on is -82.0 dBc against at most -80 dBc (met), and 31.2 dB below fill-in off against at least 14 dB (met).
+At 39 kHz the tone with fill-in on is -89.4 dBc against at most -80 dBc (met), and 31.8 dB below fill-in off against at least 14 dB (met).
 <!-- sweeps: spectra end -->
 
 <!-- sweeps: cm_sweep -->
