@@ -309,7 +309,7 @@ module timing_check;
     wait_for(53, 7.7);
     rrl_rearm = 0;
 
-    // fill-in off and on, mid half-period, in the lead and in the window
+    // fill-in off and on, mid half-period, in the bias lead and in the window
     wait_for(67, 30.25);
     fill_en = 0;
     wait_for(69, 40.25);
