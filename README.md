@@ -14,7 +14,7 @@ texfill is a chopper-stabilised amplifier for SKY130 built on the relaxed fill-i
 
 ## Results
 
-Every figure below is from ngspice in one whole sign-off run, `signoff run signoff/texfill.toml`, of commit 8ea210a in `.ci/run` on a clean clone. Gm1 is simulated from its drawn layout with extracted capacitance, and the other blocks from their netlists (kit transistors with estimated wire loads). The corners are tt (1.8 V, 27 C, 0.6 V common mode), ss_cold (1.7 V, -40 C, 0.8 V) and ff_hot (1.9 V, 85 C, 0.4 V), and the mismatch rows take 8 fixed-seed samples at tt. The noise figure is from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. The model's rows below the table say where they come from.
+Every figure below is from one whole sign-off run, `signoff run signoff/texfill.toml`, of commit 67e10cc in `.ci/run` on a clean clone with an empty HOME. The transistor figures are the same as in the run of commit 8ea210a, because no circuit has changed since. Gm1 is simulated from its drawn layout with extracted capacitance, and the other blocks from their netlists (kit transistors with estimated wire loads). The corners are tt (1.8 V, 27 C, 0.6 V common mode), ss_cold (1.7 V, -40 C, 0.8 V) and ff_hot (1.9 V, 85 C, 0.4 V), and the mismatch rows take 8 fixed-seed samples at tt. The noise figure is from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. The model's rows below the table say where they come from.
 
 | Row | Bench | tt | ss_cold | ff_hot | Limit | Met |
 |---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below is from ngspice in one whole sign-off run, `signoff run signo
 | `logic_bench`, `logic_reset` | logic | 0 failures, 0 unknown outputs | | | 0 | yes |
 | `flow_violations`, `flow_slack_slow`, `flow_slack_fast` | flow | 0 violations, 1.43 ns slow, 0.32 ns fast | | | 0, at least 0 ns | yes |
 
-The model rows are not from that run. They come from the model bench (`signoff sim signoff/texfill.toml model --corner C`) and from `model/glitch_gap.py` on that run's glitch folders, both with the model of commit 48a55f0, whose block simulations use the extracted Gm1. The model takes eps from 8 fixed-seed samples of the Gm2 block at each corner, and at ss_cold the worst of them (-3.74 %) takes the tone over the limit; `doc/model.md` has every term, and the failure notes the three attempts. The logic and flow rows are from `make logic` on commit 33e9e80 (the RTL in Icarus and the routed sky130_fd_sc_hd layout). The 16-sample residual set and the 8-sample glitch set of `make sweeps` are in `doc/sweeps.md`: the offset is over 50 uV in 4 of 16 samples (worst 77.7 uV), and the glitch improvement is 18.8 dB at worst.
+The model rows are from the model bench and from `model/glitch_gap.py` in the glitch bench's post, in the same run. Their block simulations use the extracted Gm1, and the model is compared with the transistors on the glitch improvement. The model takes eps from 8 fixed-seed samples of the Gm2 block at each corner, and at ss_cold the worst of them (-3.74 %) takes the tone over the limit. `doc/model.md` has every term, and the failure notes the three attempts. The logic and flow rows come from the RTL in Icarus and from the routed sky130_fd_sc_hd layout, in the same run. The 16-sample residual set and the 8-sample glitch set of `make sweeps` are in `doc/sweeps.md`: the offset is over 50 uV in 4 of 16 samples (worst 77.7 uV), and the glitch improvement is 18.8 dB at worst.
 
 Rows of our own, each kept for a case of the design review:
 
@@ -47,7 +47,7 @@ Rows of our own, each kept for a case of the design review:
 | `gm2_window_gm` | gm2_block | 99.7 % | 98.1 | 99.9 | at least 95 % |
 | `cm_step_ripple` | rrl_cmstep | worst 24.7 uVrms of 2 | | | at most 50 uVrms |
 
-Gm1 alone is signed off by `signoff run signoff/texfill_gm1.toml`: DRC and LVS of the drawn block and the row `gm1_gain` on its extracted netlist, which ended SIGNOFF PASS with A1 from 91.3 dB (ff_hot) to 93.9 dB. `signoff/pending` lists every row above that is missed, with its reason, and the open design items. The whole of `.ci/run` on that clean clone with an empty HOME took 3155 s (53 min) on 8 cores, of which the main sign-off run took 3104 s. That is well over the 30 minutes we aim for, because a glitch run takes 33 to 41 minutes on one core since the ripple loop was revised. Only a last line of SIGNOFF PASS is signed off, and the whole amplifier ends SIGNOFF OPEN.
+Gm1 alone is signed off by `signoff run signoff/texfill_gm1.toml`: DRC and LVS of the drawn block and the row `gm1_gain` on its extracted netlist, which ended SIGNOFF PASS with A1 from 91.3 dB (ff_hot) to 93.9 dB. `signoff/pending` lists every row above that is missed, with its reason, and the open design items. The whole of `.ci/run` on that clean clone with an empty HOME took 3542 s (59 min) on 8 cores. That is well over the 30 minutes we aim for, because a glitch run takes 33 to 41 minutes on one core, and its post then runs the model's block simulations for about 5 minutes. The main run ended SIGNOFF OPEN with 23 of 25 rows met and the two misses (`offset_mismatch`, `imd`) in `signoff/pending`, and the three planted faults of that configuration were caught. Only a last line of SIGNOFF PASS is signed off, and the whole amplifier ends SIGNOFF OPEN.
 
 ## Set-up
 
