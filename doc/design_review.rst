@@ -42,7 +42,7 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - high
      - eps of 1 % or less, f_u of 25 Hz or less, reconnection under 2 uV.
      - The model prints each budget term at each corner next to imd_on_dbc.
-     - Run, and missed at ss_cold. The model bench prints every term at every corner (``signoff sim signoff/texfill.toml model --corner C``, model with Gm1 extracted, 3282d24). f_u is 21.5, 16.9 and 26.8 Hz at tt, ss_cold and ff_hot, and its path gives 4.3, 4.9 and 3.6 uV. With the worst eps of 8 seeds at each corner (-2.54, -3.74 and -2.14 %) the eps term gives 12.5, 26.4 and 7.1 uV, and Gm1's reconnection charge 1.1, 11.1 and 0.9 uV. The tone is -82.1, -74.2 and -86.6 dBc, so ``imd`` is missed at ss_cold, with three attempts in the failure notes (row 24).
+     - Run, and missed at ss_cold. The model bench prints every term at every corner (the whole sign-off run of 67e10cc in ``.ci/run``, model with Gm1 extracted). f_u is 21.5, 16.9 and 26.8 Hz at tt, ss_cold and ff_hot, and its path gives 4.3, 4.9 and 3.6 uV. With the worst eps of 8 seeds at each corner (-2.54, -3.74 and -2.14 %) the eps term gives 12.5, 26.4 and 7.1 uV, and Gm1's reconnection charge 1.1, 11.1 and 0.9 uV. The tone is -82.0, -73.4 and -86.5 dBc, so ``imd`` is missed at ss_cold, with three attempts in the failure notes (row 24).
    * - 6
      - An output chopper that overlaps on both its parts ties the mirror gate to vm during the dead time, and the first stage loses its gain.
      - high
