@@ -117,7 +117,99 @@ def glitch_single(folder):
     return {"glitch_uv": glitch_peak(time, out) * 1e6}
 
 
-BENCHES = {"buffer": buffer, "residual": residual, "glitch": glitch, "glitch_single": glitch_single}
+# LOOP GAIN AND PHASE MARGIN
+# Each case of the pm bench holds the controls of one chop phase, Gm1 or Gm2 holding the loop,
+# with the ripple loop in normal or fast mode.
+PM_HOLDERS = ("gm1", "gm2")
+PM_CASES = ("phi1", "phi2", "phi1_fast", "phi2_fast")
+
+
+def read_complex(path, signals):
+    """Frequency and complex values of a wrdata file of `signals` AC vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such AC file; did the simulation run?")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 3 * signals:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns where {3 * signals} were expected")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
+    if len(rows) < 16:
+        raise MeasureError(f"{path}: only {len(rows)} frequencies")
+    table = np.array(rows)
+    frequency = table[:, 0]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError(f"{path}: frequency does not increase from above 0")
+    return frequency, [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(signals)]
+
+
+def double_injection(out_voltage, inn_voltage, break_current):
+    """Loop gain from a series voltage run and a shunt current run at the same break.
+
+    The voltage run gives v(out) and v(inn) with 1 V in series from out to inn. The current
+    run injects 1 A into inn and gives the current that leaves inn through the break toward
+    out. Middlebrook's combination removes the loading of either side.
+    """
+    voltage_ratio = -out_voltage / inn_voltage
+    current_ratio = break_current / (1 - break_current)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def unity_margin(frequency, loop):
+    """Unity-gain frequency, phase margin in degrees, and the highest loop gain in dB from
+    3 times the unity crossing to the end of the sweep."""
+    if not np.all(np.isfinite(loop)) or np.any(loop == 0):
+        raise MeasureError("the loop gain has a zero or non-finite point")
+    gain_db = 20 * np.log10(np.abs(loop))
+    phase_deg = np.degrees(np.unwrap(np.angle(loop)))
+    if gain_db[0] <= 0:
+        raise MeasureError(f"the loop gain is {gain_db[0]:.3g} dB at {frequency[0]:.3g} Hz, under 0 dB at the start")
+    if not -180 < phase_deg[0] <= 0:
+        raise MeasureError(f"the loop gain's phase at {frequency[0]:.3g} Hz is {phase_deg[0]:.1f} deg, not that of negative feedback")
+    falls = np.nonzero((gain_db[:-1] > 0) & (gain_db[1:] <= 0))[0]
+    if len(falls) == 0:
+        raise MeasureError("the loop gain never falls through 0 dB")
+    index = falls[0]
+    share = gain_db[index] / (gain_db[index] - gain_db[index + 1])
+    log_frequency = np.log10(frequency)
+    f_unity = 10 ** (log_frequency[index] + share * (log_frequency[index + 1] - log_frequency[index]))
+    phase = phase_deg[index] + share * (phase_deg[index + 1] - phase_deg[index])
+    beyond = frequency >= 3 * f_unity
+    if not np.any(beyond):
+        raise MeasureError(f"the sweep ends before 3 x the unity crossing ({f_unity:.3g} Hz)")
+    return f_unity, 180 + phase, float(np.max(gain_db[beyond]))
+
+
+def pm(folder):
+    figures = {}
+    for holder in PM_HOLDERS:
+        margins = []
+        peaks = []
+        for case in PM_CASES:
+            name = f"{holder}_{case}"
+            frequency, (out_voltage, inn_voltage) = read_complex(folder / f"pm_{name}_voltage.txt", 2)
+            current_frequency, (break_current,) = read_complex(folder / f"pm_{name}_current.txt", 1)
+            if len(current_frequency) != len(frequency) or not np.allclose(current_frequency, frequency, rtol=1e-9):
+                raise MeasureError(f"pm_{name}: the voltage and current runs have other frequencies")
+            if not np.allclose(inn_voltage - out_voltage, 1, atol=1e-6):
+                raise MeasureError(f"pm_{name}_voltage.txt: v(inn) - v(out) is not the 1 V of the series source")
+            f_unity, margin, peak = unity_margin(frequency, double_injection(out_voltage, inn_voltage, break_current))
+            figures[f"pm_{name}_deg"] = margin
+            figures[f"f_unity_{name}_mhz"] = f_unity * 1e-6
+            margins.append(margin)
+            peaks.append(peak)
+        figures[f"pm_{holder}_deg"] = min(margins)
+        figures[f"hf_peak_{holder}_db"] = max(peaks)
+    return figures
+
+
+BENCHES = {"buffer": buffer, "residual": residual, "glitch": glitch, "glitch_single": glitch_single, "pm": pm}
 
 
 def main(argv):

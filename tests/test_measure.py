@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -138,3 +140,166 @@ def test_command_line_reports_a_missing_file(tmp_path, monkeypatch, capsys):
     assert measure.main(["measure.py", "glitch"]) == 1
     assert "no such waveform file" in capsys.readouterr().err
     assert measure.main(["measure.py", "nothing"]) == 2
+
+
+# LOOP GAIN BY DOUBLE INJECTION
+def two_pole(frequency, gain=1000, first=1e3, second=2e6):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def deck_loop(frequency):
+    """True loop gain of tests/cases/pm_loop.sp: the two poles, then 5 kOhm into the 10 pF
+    load and the 10 pF on inn in parallel."""
+    load = 1 / (2j * math.pi * frequency * 20e-12)
+    return two_pole(frequency) * load / (5e3 + load)
+
+
+def margin_of(loop_function):
+    """Unity crossing and phase margin by bisection on the loop function itself."""
+    low, high = 1e3, 100e6
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(loop_function(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low, 180 + math.degrees(np.angle(loop_function(low)))
+
+
+def injection_runs(frequency, amplifier, inn_load, out_load):
+    """What the voltage and the current run of the pm bench would write for an amplifier of
+    open-circuit gain -amplifier behind out_load, with inn_load on inn."""
+    inn_voltage = 1 / (1 + amplifier + out_load / inn_load)
+    out_voltage = inn_voltage - 1
+    node = 1 / (1 / inn_load + (1 + amplifier) / out_load)
+    return out_voltage, inn_voltage, node * (1 + amplifier) / out_load
+
+
+def write_complex(path, frequency, *signals):
+    with open(path, "w") as handle:
+        for index, point in enumerate(frequency):
+            handle.write(" ".join(f"{point:.12e} {signal[index].real:.12e} {signal[index].imag:.12e}" for signal in signals) + "\n")
+
+
+def write_pm_case(folder, name, frequency, loop_gain, inn_load_f=10e-12, output_ohm=5e3):
+    s = 2j * math.pi * frequency
+    out_voltage, inn_voltage, current = injection_runs(frequency, loop_gain(frequency), 1 / (s * inn_load_f), output_ohm)
+    write_complex(folder / f"pm_{name}_voltage.txt", frequency, out_voltage, inn_voltage)
+    write_complex(folder / f"pm_{name}_current.txt", frequency, current)
+
+
+FREQUENCY = np.logspace(3, 8, 251)
+
+
+def test_double_injection_recovers_a_loaded_loop():
+    s = 2j * math.pi * FREQUENCY
+    amplifier = two_pole(FREQUENCY)
+    inn_load = 1 / (s * 10e-12)
+    out_voltage, inn_voltage, current = injection_runs(FREQUENCY, amplifier, inn_load, 5e3)
+    loop = measure.double_injection(out_voltage, inn_voltage, current)
+    expected = amplifier * inn_load / (inn_load + 5e3)
+    assert np.allclose(loop, expected, rtol=1e-9)
+    voltage_only = -out_voltage / inn_voltage
+    assert not np.allclose(voltage_only, expected, rtol=0.1)
+
+
+def test_unity_margin_of_the_deck_loop():
+    f_unity, margin, peak = measure.unity_margin(FREQUENCY, deck_loop(FREQUENCY))
+    expected_f, expected_margin = margin_of(lambda f: deck_loop(np.array(f)))
+    assert f_unity == pytest.approx(expected_f, rel=2e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.1)
+    assert peak < -10
+
+
+def test_unity_margin_sees_a_peak_past_the_crossing():
+    s = 2j * math.pi * FREQUENCY
+    resonance = 2 * math.pi * 10e6
+    bump = resonance ** 2 / (s ** 2 + s * resonance / 100 + resonance ** 2)
+    f_unity, margin, peak = measure.unity_margin(FREQUENCY, deck_loop(FREQUENCY) * bump)
+    at_resonance = 20 * math.log10(abs(deck_loop(np.array(10e6))) * 100)
+    assert peak == pytest.approx(at_resonance, abs=1)
+    assert peak > measure.unity_margin(FREQUENCY, deck_loop(FREQUENCY))[2] + 5
+
+
+def test_positive_feedback_fails():
+    with pytest.raises(measure.MeasureError, match="negative feedback"):
+        measure.unity_margin(FREQUENCY, -deck_loop(FREQUENCY))
+
+
+def test_loop_that_never_crosses_fails():
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.unity_margin(FREQUENCY, 1e6 / (1 + 1j * FREQUENCY / 1e3))
+
+
+def write_pm_folder(folder, margins):
+    """Every case of the pm bench, as a two-pole loop whose second pole gives each case its
+    own margin."""
+    for holder in measure.PM_HOLDERS:
+        for case in measure.PM_CASES:
+            second = margins.get(f"{holder}_{case}", 2e6)
+            write_pm_case(folder, f"{holder}_{case}", FREQUENCY, lambda f, p=second: two_pole(f, second=p))
+
+
+def test_pm_takes_the_worse_phase_in_either_order(tmp_path):
+    for worse in ("gm1_phi1", "gm1_phi2"):
+        write_pm_folder(tmp_path, {worse: 1e6})
+        figures = measure.pm(tmp_path)
+        assert figures["pm_gm1_deg"] == pytest.approx(figures[f"pm_{worse}_deg"])
+        other = "gm1_phi2" if worse == "gm1_phi1" else "gm1_phi1"
+        assert figures[f"pm_{other}_deg"] > figures["pm_gm1_deg"] + 5
+        assert figures["pm_gm2_deg"] == pytest.approx(figures[f"pm_{other}_deg"], abs=1e-6)
+
+
+def test_pm_takes_the_fast_mode_into_the_worst(tmp_path):
+    write_pm_folder(tmp_path, {"gm2_phi2_fast": 1e6})
+    figures = measure.pm(tmp_path)
+    assert figures["pm_gm2_deg"] == pytest.approx(figures["pm_gm2_phi2_fast_deg"])
+    assert figures["pm_gm1_deg"] > figures["pm_gm2_deg"] + 5
+
+
+def test_pm_with_swapped_voltages_fails(tmp_path):
+    write_pm_folder(tmp_path, {})
+    path = tmp_path / "pm_gm1_phi1_voltage.txt"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" ".join(row[:1] + row[4:6] + row[3:4] + row[1:3]) for row in rows) + "\n")
+    with pytest.raises(measure.MeasureError, match="series source"):
+        measure.pm(tmp_path)
+
+
+def test_pm_with_a_missing_run_fails(tmp_path):
+    write_pm_folder(tmp_path, {})
+    (tmp_path / "pm_gm2_phi2_fast_current.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="no such AC file"):
+        measure.pm(tmp_path)
+
+
+def test_pm_with_a_garbled_run_fails(tmp_path):
+    write_pm_folder(tmp_path, {})
+    path = tmp_path / "pm_gm1_phi2_current.txt"
+    path.write_text(path.read_text().replace("e+", "x+", 1))
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.pm(tmp_path)
+
+
+def test_pm_with_runs_of_other_frequencies_fails(tmp_path):
+    write_pm_folder(tmp_path, {})
+    write_pm_case(tmp_path, "gm1_phi1", FREQUENCY * 1.01, two_pole)
+    write_pm_case(tmp_path, "gm1_phi1_other", FREQUENCY, two_pole)
+    (tmp_path / "pm_gm1_phi1_other_voltage.txt").replace(tmp_path / "pm_gm1_phi1_voltage.txt")
+    with pytest.raises(measure.MeasureError, match="other frequencies"):
+        measure.pm(tmp_path)
+
+
+def test_ngspice_break_of_a_known_loop(tmp_path):
+    shutil.copy(CASES / "pm_loop.sp", tmp_path)
+    result = subprocess.run(["ngspice", "-b", "pm_loop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    frequency, (out_voltage, inn_voltage) = measure.read_complex(tmp_path / "loop_voltage.txt", 2)
+    _, (current,) = measure.read_complex(tmp_path / "loop_current.txt", 1)
+    f_unity, margin, _ = measure.unity_margin(frequency, measure.double_injection(out_voltage, inn_voltage, current))
+    expected_f, expected_margin = margin_of(lambda f: deck_loop(np.array(f)))
+    assert f_unity == pytest.approx(expected_f, rel=2e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.1)
+    _, voltage_only, _ = measure.unity_margin(frequency, -out_voltage / inn_voltage)
+    assert voltage_only > expected_margin + 5
