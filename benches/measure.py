@@ -24,25 +24,30 @@ class MeasureError(Exception):
     pass
 
 
-def read_columns(path, signals):
-    """Time and values of a wrdata file holding `signals` vectors (time, value pairs)."""
+def read_table(path, width, kind, points):
+    """The rows of a wrdata file as an array, each `width` numbers wide."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no such waveform file; did the simulation run?")
+        raise MeasureError(f"{path}: no such {kind} file; did the simulation run?")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
         words = line.split()
-        if len(words) != 2 * signals:
-            raise MeasureError(f"{path}:{number}: {len(words)} columns where {2 * signals} were expected")
+        if len(words) != width:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns where {width} were expected")
         try:
             rows.append([float(word) for word in words])
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
     if len(rows) < 16:
-        raise MeasureError(f"{path}: only {len(rows)} samples")
-    table = np.array(rows)
+        raise MeasureError(f"{path}: only {len(rows)} {points}")
+    return np.array(rows)
+
+
+def read_columns(path, signals):
+    """Time and values of a wrdata file holding `signals` vectors (time, value pairs)."""
+    table = read_table(path, 2 * signals, "waveform", "samples")
     time = table[:, 0]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
@@ -126,23 +131,7 @@ PM_CASES = ("phi1", "phi2", "phi1_fast", "phi2_fast")
 
 def read_complex(path, signals):
     """Frequency and complex values of a wrdata file of `signals` AC vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such AC file; did the simulation run?")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 3 * signals:
-            raise MeasureError(f"{path}:{number}: {len(words)} columns where {3 * signals} were expected")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
-    if len(rows) < 16:
-        raise MeasureError(f"{path}: only {len(rows)} frequencies")
-    table = np.array(rows)
+    table = read_table(path, 3 * signals, "AC", "frequencies")
     frequency = table[:, 0]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasureError(f"{path}: frequency does not increase from above 0")
