@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times: before any design work (rows 1 to 11), after the first netlist was read and run (rows 12 to 19 and 25) and once more on the revised plan (rows 20 to 24). Rows 26 to 28 come from the model, the logic checks and the sweeps. A second reading of the plan against the specification gave five cases (rows C1 to C5). Each row is a failing case, its severity, the fix now in the design and the test or run that covers it. The last column says what has been run and what has not. Every figure names its run. "Schematic" means transistors with estimated wire loads, and "extracted" means Gm1 from its drawn layout with extracted capacitance and the other blocks from their netlists. The whole-circuit runs use the extracted Gm1.
+The plan was reviewed three times: before any design work (rows 1 to 11), after the first netlist was read and run (rows 12 to 19 and 25) and once more on the revised plan (rows 20 to 24). Rows 26 to 28 come from the model, the logic checks and the sweeps, and row 29 from the phase-margin bench. A second reading of the plan against the specification gave five cases (rows C1 to C5). Each row is a failing case, its severity, the fix now in the design and the test or run that covers it. The last column says what has been run and what has not. Every figure names its run. "Schematic" means transistors with estimated wire loads, and "extracted" means Gm1 from its drawn layout with extracted capacitance and the other blocks from their netlists. The whole-circuit runs use the extracted Gm1.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +181,12 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - ``benches/timing_check.sv`` checks every edge of the timing table against a model written from the table, with ``fill_en``, ``chop_en`` and ``rrl_rearm`` changed while running. ``benches/timing_reset.sv`` counts unknown outputs. ``flow/run_flow.sh`` takes the generator through the stock OpenROAD flow on sky130_fd_sc_hd and times it at the slow and fast corners with a 5 % derate. The planted fault ``logic_break_make`` swaps the break and the make.
      - ``logic`` and ``flow`` benches and the fault in ``signoff run``.
      - Run. ``make logic`` on 33e9e80: 0 failures of 161139 checks, 0 unknown outputs, 0 violations, slack 1.43 ns at the slow corner and 0.32 ns at the fast one (hold in both). The patched copy gave 479 failures.
+   * - 29
+     - pm_gm1 was 53.9 deg at ff_hot with phi2 held, which voltage injection alone read 2.5 deg high.
+     - high
+     - Double injection in both phases and modes, Rz on the output pole.
+     - ``pm`` at every corner.
+     - Fixed. 59.2 deg at ff_hot (extracted Gm1).
    * - C1
      - Parasitic capacitance at Gm3's outputs removes the ripple loop's gain, and a run that ends 0.13 ms after the release hides it.
      - high
@@ -215,7 +221,7 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
 Runs at the crossings of the ranges
 -----------------------------------
 
-Each block's shortest bench ran once outside CI at three corners that cross the ranges (``signoff sim`` with a private copy of the configuration that holds these corners, Gm1 extracted wherever a bench holds it, ``cm_sweep`` on the schematic). A is ff, 85 C, 1.7 V with low R and C and 0.4 V in. B is ff, 85 C, 1.9 V with high R and C and 0.4 V in. C is ss, -40 C, 1.7 V with low R and C and 0.8 V in. No block stopped working and no row of the specification was missed there, so no row was added for them. The Gm3 tail margin at C is the thinnest figure, and it stands with Gm1's in the pending list.
+Each block's shortest bench ran once outside CI at three corners that cross the ranges (``signoff sim`` with a private copy of the configuration that holds these corners, Gm1 extracted wherever a bench holds it, ``cm_sweep`` on the schematic). A is ff, 85 C, 1.7 V with low R and C and 0.4 V in. B is ff, 85 C, 1.9 V with high R and C and 0.4 V in. C is ss, -40 C, 1.7 V with low R and C and 0.8 V in. No block stopped working and no row of the specification was missed there, so no row was added for them. The benches that hold the output stage (``startup``, ``out_block``, ``pm``, ``noise`` and ``rrl_block``) ran again after Rz was changed. The Gm3 tail margin at C is the thinnest figure, and it stands with Gm1's in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -227,9 +233,9 @@ Each block's shortest bench ran once outside CI at three corners that cross the 
      - C
    * - ``startup``
      - worst settling
-     - 4.10 us
-     - 5.47 us
-     - 5.45 us
+     - 4.00 us
+     - 5.49 us
+     - 5.25 us
    * - ``bias_block``
      - reference current
      - 1.33 uA
@@ -247,14 +253,14 @@ Each block's shortest bench ran once outside CI at three corners that cross the 
      - 3469 ns, 99.7 %
    * - ``out_block``
      - phase margin, gm of the output device
-     - 76.4 deg, 288 uS
-     - 83.9 deg, 288 uS
-     - 82.8 deg, 419 uS
+     - 81.2 deg, 288 uS
+     - 90.4 deg, 288 uS
+     - 87.4 deg, 419 uS
    * - ``pm``
      - pm_gm1, pm_gm2
-     - 57.7 deg, 62.1 deg
-     - 66.9 deg, 70.8 deg
-     - 60.9 deg, 70.7 deg
+     - 59.1 deg, 66.2 deg
+     - 69.5 deg, 75.1 deg
+     - 64.0 deg, 73.4 deg
    * - ``noise``
      - noise at 100 kHz
      - 37.8 nV/rtHz

@@ -75,11 +75,11 @@ The project needs these tools, which come with the machine image and are not fet
 | Timing generator | `rtl/texfill_timing.sv` | clk rst_n fill_en chop_en rrl_rearm, phi1 phi2 fill bias_en rrl_fast rrl_reset |
 | Top level | `xschem/texfill.sch` | vdd vss inp inn phi1 phi2 fill bias_en rrl_fast rrl_reset out |
 
-Gm2's `rrl_fast` input is meant for the fast start of an offset-nulling loop, and the present Gm2 leaves it unconnected inside (see the failure notes under Gm2 offset nulling). The top level is netlisted in batch by xschem into `build/xschem/texfill.spice`. Every whole-circuit transient runs the timing generator in ngspice's d_cosim with Icarus, and its outputs reach the blocks through bridges with 2 ns edges and the blocks' own inverters. The small-signal benches (`pm`, `noise`) have no clock, so they hold the controls at the levels the generator holds them with `chop_en` low.
+Gm2's `rrl_fast` input is meant for the fast start of an offset-nulling loop, and the present Gm2 leaves it unconnected inside (see the failure notes under Gm2 offset nulling). The top level is netlisted in batch by xschem into `build/xschem/texfill.spice`. Every whole-circuit transient runs the timing generator in ngspice's d_cosim with Icarus, and its outputs reach the blocks through bridges with 2 ns edges and the blocks' own inverters. The small-signal benches have no clock. The noise bench holds the controls at the levels the generator holds them with `chop_en` low. The pm bench holds each chop phase in turn, with Gm1 or Gm2 holding the loop and the ripple loop in its normal or fast mode, and takes the loop gain at the wire from `out` to `inn` by double injection, a series voltage and a shunt current combined by Middlebrook's formula, because the gates on `inn` load `out`. `pm_gm1` and `pm_gm2` are the worst of the four cases of each holder.
 
 ![Gm1 with its choppers, drawn in Magic](doc/img/texfill_gm1_layout.png)
 
-Gm1 is 141 x 292 um. The PMOS and NMOS pairs are common-centroid rows (ABBA...BAAB) with dummies at the ends, and both chopper phases have the same wiring. Only Gm1 is drawn. The other blocks are simulated from their netlists.
+Gm1 is 141 x 292 um. The PMOS and NMOS pairs are common-centroid rows (ABBA...BAAB) with dummies at the ends, and both chopper phases have the same devices and wiring. The bus couples the mirror chopper's diode side to its output by 21.8 fF in phase 2 and 9.3 fF in phase 1, so phase 2 has 1.2 to 1.5 deg less phase margin (an open item in `signoff/pending`). Only Gm1 is drawn. The other blocks are simulated from their netlists.
 
 ## Timing
 

@@ -145,4 +145,4 @@ The model's spectrum of the output error for the 79 kHz, 0.2 V peak tone at tt, 
 
 ![Gm1 with its choppers, drawn in Magic](img/texfill_gm1_layout.png)
 
-Gm1 is 141 x 292 um. The PMOS and NMOS input pairs are common-centroid rows with dummies at the ends, and both chopper phases have the same wiring. `layout/texfill_gm1_png.py` draws the plot from the GDS with KLayout.
+Gm1 is 141 x 292 um. The PMOS and NMOS input pairs are common-centroid rows with dummies at the ends, and both chopper phases have the same devices and wiring. The bus couples the mirror chopper's diode side to its output by 21.8 fF in phase 2 and 9.3 fF in phase 1, so phase 2 has 1.2 to 1.5 deg less phase margin. `layout/texfill_gm1_png.py` draws the plot from the GDS with KLayout.
