@@ -24,13 +24,13 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - high
      - Every mismatch-bearing device inside the choppers, a PMOS output device so vm rests near the mirror's diode node, A1 of 90 dB or more, long folding devices.
      - Residual bench with fill-in off at 1.7 V and 1.9 V at tt, and the 8-sample mismatch run.
-     - Partly run. Gm1 block bench (``gm1_block``, schematic): A1 = 91.9, 93.9 and 91.3 dB and V_diode - vm = 31, -21 and 38 mV at tt, ss_cold and ff_hot, so the unchopped term is under 1 uV. In the whole sign-off run (extracted Gm1) the residual bench gave 1.55 uV at tt, 0.06 uV at ss_cold and 1.40 uV at ff_hot, and 8.96 to 65.7 uV over the 8 mismatch samples at tt, two over the 50 uV limit (row 14). With fill-in off at tt it gave 56.1 uV at 1.7 V and 55.1 uV at 1.9 V (``signoff sim ... residual --at fill_en=0 --at vdd=1.7,1.9``, Gm1 extracted), the mean of Gm1's transition spikes that the fill-in removes. The move between the two supplies is 1 uV, so the unchopped term does not set the offset. The residual bench with fill-in off at 1.7 V and 1.9 V has not been run.
+     - Partly run. Gm1 block bench (``gm1_block``, schematic): A1 = 91.9, 93.9 and 91.3 dB and V_diode - vm = 31, -21 and 38 mV at tt, ss_cold and ff_hot, so the unchopped term is under 1 uV. In the whole sign-off run (extracted Gm1) the residual bench gave 1.53 uV at tt, 0.03 uV at ss_cold and 1.40 uV at ff_hot, and 8.95 to 65.8 uV over the 8 mismatch samples at tt, two over the 50 uV limit (row 14). With fill-in off at tt it gave 61.2 uV at 1.7 V and 60.1 uV at 1.9 V (``signoff sim ... residual --at fill_en=0 --at vdd=1.7,1.9``, Gm1 extracted, on fed2176), the mean of Gm1's transition spikes that the fill-in removes. The move between the two supplies is 1.1 uV, so the unchopped term does not set the offset. The residual bench with fill-in off at 1.7 V and 1.9 V has not been run.
    * - 3
      - Gm2 is not chopped, so D x Vos2 enters the residual offset. Small mirror devices gave sigma(Vos2) of 0.6 to 0.8 mV; large ones put the mirror pole near GBW and pm_gm2 near 50 degrees.
      - high
      - sigma(Vos2) of 0.45 mV or less as a target (rows 14 and 22), mirror pole at 6 x GBW or more, the mirror doublet in the phase budget. Gm2 stays unchopped and the window stays 2 T.
      - Residual mismatch run (8 samples) and the pm bench with Gm2 holding, at every corner.
-     - Run. pm with Gm2 holding in the whole sign-off run: 68.7 deg at tt, 76.8 at ss_cold, 62.2 at ff_hot (extracted Gm1). At the crossing corners (``pm``, extracted Gm1): 62.1 deg at ff, 85 C, 1.7 V, 70.8 deg at ff, 85 C, 1.9 V with high R and C, 70.7 deg at ss, -40 C, 1.7 V with low R and C. sigma(Vos2) and the offset rows are in row 14.
+     - Run. pm with Gm2 holding in the whole sign-off run: 72.7 deg at tt, 80.0 at ss_cold, 66.0 at ff_hot (extracted Gm1, worse phase). At the crossing corners (``pm``, extracted Gm1): 66.2 deg at ff, 85 C, 1.7 V, 75.1 deg at ff, 85 C, 1.9 V with high R and C, 73.4 deg at ss, -40 C, 1.7 V with low R and C. sigma(Vos2) and the offset rows are in row 14.
    * - 4
      - With 8 fast chop periods and release on a chop edge, Gm3's offset triangle was at its peak on Cint at the release (near 0.3 mV input-referred), the loop had settled 3.6 time constants, and the integrator had no reset state.
      - high
@@ -48,7 +48,7 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - high
      - Only the folding-node chopper overlaps. The mirror chopper is break-before-make.
      - Glitch bench with fill-in off, and vm across one chop transition in the buffer bench.
-     - Run on the first netlist. ``doc/img/review_vm_transition.png`` shows vm across the chop transition at 403.7 us in the buffer bench at tt (first netlist, schematic): vm stays between 782.2 and 787.6 mV while dump takes the swing of Gm1's output. The revised Gm1 keeps the same chopper arrangement. Glitch with fill-in off in the whole sign-off run: 44.2, 45.0 and 44.5 mV at tt, ss_cold and ff_hot (extracted Gm1).
+     - Run on the first netlist. ``doc/img/review_vm_transition.png`` shows vm across the chop transition at 403.7 us in the buffer bench at tt (first netlist, schematic): vm stays between 782.2 and 787.6 mV while dump takes the swing of Gm1's output. The revised Gm1 keeps the same chopper arrangement. Glitch with fill-in off in the whole sign-off run: 51.2, 46.6 and 55.9 mV at tt, ss_cold and ff_hot (extracted Gm1).
    * - 7
      - A 0.5 ms glitch window from the start of the run falls inside the fast RRL phase, where the RRL path's tone is 128 times larger.
      - medium
@@ -60,13 +60,13 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - medium
      - Output pole above 3.5 x GBW at ff_hot, 62 degrees at tt with the doublet, folding and switch poles.
      - pm bench at every corner, and once at ff, 85 C, 1.7 V.
-     - Run. pm with Gm1 holding in the whole sign-off run (extracted Gm1): 65.0 deg at tt, 71.4 at ss_cold, 58.0 at ff_hot. At ff, 85 C, 1.7 V (``pm`` at the crossing corner, extracted Gm1) 57.7 deg with Gm1 and 62.1 deg with Gm2, and the highest loop gain past 3 x the unity crossing is -11.3 dB. The mirror pole fell from 13.0 to 9.6 MHz with extraction (row 20), so ff_hot keeps only a few degrees over the 55 deg limit.
+     - Run. pm with Gm1 holding in the whole sign-off run (extracted Gm1, worse phase): 67.1 deg at tt, 73.3 at ss_cold, 59.2 at ff_hot. At ff, 85 C, 1.7 V (``pm`` at the crossing corner, extracted Gm1) 59.1 deg with Gm1 and 66.2 deg with Gm2, and the highest loop gain past 3 x the unity crossing is -10.4 dB. The mirror pole fell from 13.0 to 9.6 MHz with extraction (row 20), and Rz now puts its zero on the output pole (row 29).
    * - 9
      - Every clock edge is a breakpoint of the analog solver, so a whole-circuit run may cost several times the estimate and the mismatch sets would push CI past 30 minutes.
      - medium
      - Ripple and offset from one residual run, the model agreement from the glitch bench, about 14 ms of whole-circuit simulation in CI. The first whole-circuit run is timed before the mismatch sets are added.
      - Time of one buffer run at tt and of the whole CI run, recorded in the README.
-     - Run. The whole of ``.ci/run`` on a clean clone of commit 8ea210a with an empty HOME took 3155 s (53 min), of which the main sign-off run took 3104 s, and it ended SIGNOFF OPEN for the whole amplifier and SIGNOFF PASS for Gm1 alone. That is well over the 30 minutes this row plans for. A glitch run now takes 33 to 41 minutes on one core, where it took 16 before the revised ripple loop, and sign-off notes that one operating point of the glitch bench converged only through ngspice's transient fallback. The cause of the slow-down has not been found yet.
+     - Run. The whole of ``.ci/run`` on a clean clone of commit fed2176 with an empty HOME took 4292 s (72 min), of which the main sign-off run's rows took 3430 s and its planted faults 834 s, and it ended SIGNOFF OPEN for the whole amplifier and SIGNOFF PASS for Gm1 alone. That is well over the 30 minutes this row plans for. A glitch run now takes 35 to 40 minutes on one core, where it took 16 before the revised ripple loop, and sign-off notes that one operating point of the glitch bench converged only through ngspice's transient fallback. The cause of the slow-down has not been found yet.
    * - 10
      - reltol = 1e-3 on a 0.6 V node is 0.6 mV, larger than every offset, ripple and glitch figure.
      - medium
@@ -84,7 +84,7 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - high
      - The demodulator sits at Gm3's low-impedance cascode sources, top and bottom, behind small cascodes, so each capacitor stays on its own output. The CMFB senses the capacitors through followers.
      - The integrator's gain with the choppers running in the RRL block bench, the project row ``rrl_integrator_gain`` (at least 4000), and ``ripple_mismatch``.
-     - Run. ``rrl_block`` at tt (schematic): a_int = 9897 with the choppers running, loop gain 207, f_u 20.1 Hz. In the whole sign-off run: a_int 9897, 7825 and 12270 at tt, ss_cold and ff_hot; ripple over the 8 samples at tt 0.66 to 27.4 uVrms, all under 50, and the nominal ripple is 0.60, 0.72 and 0.48 uVrms at tt, ss_cold and ff_hot.
+     - Run. ``rrl_block`` at tt (schematic): a_int = 9897 with the choppers running, loop gain 207, f_u 20.1 Hz. In the whole sign-off run: a_int 9897, 7825 and 12270 at tt, ss_cold and ff_hot; ripple over the 8 samples at tt 0.64 to 27.1 uVrms, all under 50, and the nominal ripple is 0.59, 0.74 and 0.51 uVrms at tt, ss_cold and ff_hot.
    * - 13
      - Gm1's 8/1 top mirror gave sigma(Vos1) near 1.4 mV, and a 100 nA GmRRL tail cancels at most 2.6 mV.
      - high
@@ -96,19 +96,19 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - high
      - Gm2 sized as Gm1 (the wide mirror, stacked sinks, four 40/4 tails). Three attempts at a nulling loop are in the failure notes. The third, a charge-domain loop with a sense slot at the end of each lead, met the row on the schematic but was not taken, because it made every whole-circuit run three times slower and its fast mode learns a 79 kHz tone's aliased error.
      - sigma(Vos2) and eps from a fixed-seed set of the Gm2 block bench, and ``offset_mismatch``.
-     - Run, and still open. In the whole sign-off run (extracted Gm1) the residual offset over the 8 fixed-seed samples at tt is 8.96 to 65.7 uV, two over the 50 uV limit. In the worst sample (tt sample 1) the output's mean over the last four chop periods is -8.9 uV outside the fill windows, and the windows, each with one T after it, add 73.5 uV, with the output at 1.57 mV on average inside them (read from the run's output waveform). In the Gm2 block bench (8 fixed-seed samples at tt, schematic) sigma(Vos2) is 1.32 mV; an earlier reading of 0.557 mV from the same bench was not reproduced. With the third loop the residual bench gave 0.39 to 9.79 uV over the 8 samples.
+     - Run, and still open. In the whole sign-off run (extracted Gm1) the residual offset over the 8 fixed-seed samples at tt is 8.95 to 65.8 uV, two over the 50 uV limit. In the worst sample (tt sample 1) the output's mean over the last four chop periods is -7.5 uV outside the fill windows, and the windows, each with one T after it, add 73.3 uV, with the output at 1.57 mV on average inside them (read from the run's output waveform). In the Gm2 block bench (8 fixed-seed samples at tt, schematic) sigma(Vos2) is 1.32 mV; an earlier reading of 0.557 mV from the same bench was not reproduced. With the third loop the residual bench gave 0.39 to 9.79 uV over the 8 samples.
    * - 15
      - Gm2's cascode-gate diodes and steering stepped with the bias and settled after the 11 T lead at ss_cold, so the fill-in gained 3.65 dB there.
      - high
      - Only the tails and sinks step. The cascode gates and the steering reference come from a branch that does not switch, and the sinks' reference sits on the unfiltered node so the sinks lead the tail slightly.
      - Gm2's gm when the window opens, at ss_cold with 0.8 V in, the project rows ``gm2_core_settle`` and ``gm2_window_gm``, and ``glitch_improvement`` at every corner.
-     - Run. ``gm2_block`` (schematic): core settling 4150, 4123 and 3570 ns at tt, ss_cold and ff_hot against the 4297 ns lead, gm when the window opens 99.7, 98.1 (0.8 V in) and 99.9 % of its settled value (whole sign-off run, project rows ``gm2_core_settle`` and ``gm2_window_gm``). ``glitch_improvement`` in the whole sign-off run: 21.9, 23.4 and 21.3 dB at tt, ss_cold and ff_hot (off 44.2, 45.0 and 44.5 mV, on 3.56, 3.05 and 3.82 mV, extracted Gm1).
+     - Run. ``gm2_block`` (schematic): core settling 4150, 4123 and 3570 ns at tt, ss_cold and ff_hot against the 4297 ns lead, gm when the window opens 99.7, 98.1 (0.8 V in) and 99.9 % of its settled value (whole sign-off run, project rows ``gm2_core_settle`` and ``gm2_window_gm``). ``glitch_improvement`` in the whole sign-off run: 23.1, 23.8 and 23.2 dB at tt, ss_cold and ff_hot (off 51.2, 46.6 and 55.9 mV, on 3.59, 3.00 and 3.85 mV, extracted Gm1).
    * - 16
      - At 0.8 V the steering handed 8/9 of the PMOS tail to the folding nodes, and the noise at ss_cold was 92.3 nV/rtHz against 60.
      - high
      - All of the steered current goes to the NMOS tail, and the sinks' gate follows a replica of the steering split (row 21).
      - ``noise`` at every corner, with the contributions listed device by device at ss_cold.
-     - Run. ``noise`` in the whole sign-off run: 40.6, 53.1 and 37.1 nV/rtHz at tt, ss_cold and ff_hot (extracted Gm1). At the crossing corners: 37.8, 44.3 and 46.7 nV/rtHz. Contributions at ss_cold from the per-device summary of the ``.noise`` run (schematic Gm1, 52.7 nV/rtHz in all): NMOS pair 24.2 nV/rtHz a side (21 % of the power each), top mirror 18.2 nV/rtHz (12 %), bottom sinks 14.9 nV/rtHz (8 %), NMOS switches of the input chopper 11.7 nV/rtHz (5 %), output load 10.4 nV/rtHz, each bias device 5.3 nV/rtHz or less, PMOS pair 3.9 nV/rtHz.
+     - Run. ``noise`` in the whole sign-off run: 40.6, 53.1 and 37.2 nV/rtHz at tt, ss_cold and ff_hot (extracted Gm1). At the crossing corners: 37.8, 44.3 and 46.7 nV/rtHz. Contributions at ss_cold from the per-device summary of the ``.noise`` run (schematic Gm1, 52.7 nV/rtHz in all): NMOS pair 24.2 nV/rtHz a side (21 % of the power each), top mirror 18.2 nV/rtHz (12 %), bottom sinks 14.9 nV/rtHz (8 %), NMOS switches of the input chopper 11.7 nV/rtHz (5 %), output load 10.4 nV/rtHz, each bias device 5.3 nV/rtHz or less, PMOS pair 3.9 nV/rtHz.
    * - 17
      - The input chopper swaps about 1.2 pF of pair gate capacitance between ``inp`` and ``out``, which the fill-in cannot remove. The fill-on glitch at tt was 4.62 mV, 1.7 dB from the limit.
      - medium
@@ -132,7 +132,7 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - high
      - A wide top mirror (two 12/1.4 fingers a device) with no capacitor on ``g``.
      - ``pm_gm1`` at ff_hot and the Gm1 block bench's headroom at ss_cold.
-     - Run. Mirror pole 13.0, 19.2 and 11.4 MHz at tt, ss_cold and ff_hot (``gm1_block``, schematic), 9.6 MHz at tt on the extracted Gm1. ``pm_gm1`` at ff_hot in the whole sign-off run: 58.0 deg, 3 deg over the limit.
+     - Run. Mirror pole 13.0, 19.2 and 11.4 MHz at tt, ss_cold and ff_hot (``gm1_block``, schematic), 9.6 MHz at tt on the extracted Gm1. ``pm_gm1`` at ff_hot in the whole sign-off run: 59.2 deg, 4 deg over the limit.
    * - 21
      - With fixed sinks the top mirror carried about 4.3 uA at 0.8 V against 1 uA at 0.4 V, leaving ``g`` near 0.43 V at ss_cold.
      - high
@@ -210,7 +210,7 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - high
      - The timing generator has an input ``rrl_rearm``. Its rising edge re-arms the fast loop for another 14 transitions from the integrator's present state, without a reset of the choppers or the integrator.
      - ``benches/rrl_cmstep.sp``: the whole amplifier with the generator's timing replayed by sources, a step from 0.4 to 0.8 V at 591 us, 1.2 ms, ripple in windows of four chop periods, fixed-seed samples at tt, with and without the re-arm.
-     - Fixed. Without the re-arm the second of two fixed-seed samples at tt kept 76 and 74 uVrms for the 0.6 ms after the step, about 3 ms more by the slow loop's 7.9 ms time constant, and the first went to 7.0 uVrms. With the re-arm they gave 5.3 and 24.7 uVrms once the re-armed fast mode had ended, 0.4 ms after the step (``signoff sim ... rrl_cmstep --samples 2``, with and without ``--at rearm=1``, Gm1 extracted). The project row ``cm_step_ripple`` keeps the re-armed case: 24.7 and 5.3 uVrms in the whole sign-off run. The logic testbench ``benches/timing_check.sv`` covers the re-arm: a rise while ``rrl_fast`` is low and while it is high, and a level held high past the fall (``make logic``, 0 failures). The replay in ``rrl_cmstep`` raises ``rrl_fast`` three clocks after the re-arm as the generator does, and the bench prints no ripple figure when a window is missing (row 26).
+     - Fixed. Without the re-arm the second of two fixed-seed samples at tt kept 76 and 74 uVrms for the 0.6 ms after the step, about 3 ms more by the slow loop's 7.9 ms time constant, and the first went to 7.0 uVrms. With the re-arm they gave 5.3 and 24.7 uVrms once the re-armed fast mode had ended, 0.4 ms after the step (``signoff sim ... rrl_cmstep --samples 2``, with and without ``--at rearm=1``, Gm1 extracted). The project row ``cm_step_ripple`` keeps the re-armed case: 24.2 and 5.2 uVrms in the whole sign-off run. The logic testbench ``benches/timing_check.sv`` covers the re-arm: a rise while ``rrl_fast`` is low and while it is high, and a level held high past the fall (``make logic``, 0 failures). The replay in ``rrl_cmstep`` raises ``rrl_fast`` three clocks after the re-arm as the generator does, and the bench prints no ripple figure when a window is missing (row 26).
    * - C5
      - The IMD rows never sample the Gm1/Gm2 mismatch that dominates the tone.
      - high

@@ -14,28 +14,28 @@ texfill is a chopper-stabilised amplifier for SKY130 built on the relaxed fill-i
 
 ## Results
 
-Every figure below is from one whole sign-off run, `signoff run signoff/texfill.toml`, of commit 67e10cc in `.ci/run` on a clean clone with an empty HOME. The transistor figures are the same as in the run of commit 8ea210a, because no circuit has changed since. Gm1 is simulated from its drawn layout with extracted capacitance, and the other blocks from their netlists (kit transistors with estimated wire loads). The corners are tt (1.8 V, 27 C, 0.6 V common mode), ss_cold (1.7 V, -40 C, 0.8 V) and ff_hot (1.9 V, 85 C, 0.4 V), and the mismatch rows take 8 fixed-seed samples at tt. The noise figure is from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. The model's rows below the table say where they come from.
+Every figure below is from one whole sign-off run, `signoff run signoff/texfill.toml`, of commit fed2176 in `.ci/run` on a clean clone with an empty HOME. Gm1 is simulated from its drawn layout with extracted capacitance, and the other blocks from their netlists (kit transistors with estimated wire loads). The corners are tt (1.8 V, 27 C, 0.6 V common mode), ss_cold (1.7 V, -40 C, 0.8 V) and ff_hot (1.9 V, 85 C, 0.4 V), and the mismatch rows take 8 fixed-seed samples at tt. The noise figure is from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. The model's rows below the table say where they come from.
 
 | Row | Bench | tt | ss_cold | ff_hot | Limit | Met |
 |---|---|---|---|---|---|---|
-| `buffer_typical`, `buffer` | buffer | 214.7 uVrms | 293.9 | 174.4 | at most 500 uVrms | yes |
+| `buffer_typical`, `buffer` | buffer | 215.1 uVrms | 294.4 | 174.9 | at most 500 uVrms | yes |
 | `supply_current` | buffer | 39.9 uA | | | at most 50 uA at tt | yes |
-| `noise` | noise | 40.6 nV/rtHz | 53.1 | 37.1 | at most 60 nV/rtHz | yes |
-| `offset` | residual | 1.55 uV | 0.06 | 1.40 | at most 50 uV | yes |
-| `offset_mismatch` | residual | worst 65.7 uV of 8 (8.96 to 65.7) | | | at most 50 uV | no, 2 samples over |
-| `ripple` | residual | 0.60 uVrms | 0.72 | 0.48 | at most 50 uVrms | yes |
-| `ripple_mismatch` | residual | worst 27.4 uVrms of 8 | | | at most 50 uVrms | yes |
-| `glitch_improvement` | glitch | 21.9 dB (off 44.2 mV, on 3.56 mV) | 23.4 | 21.3 | at least 14 dB | yes |
-| `pm_gm1` | pm | 65.0 deg | 71.4 | 58.0 | at least 55 deg | yes |
-| `pm_gm2` | pm | 68.7 deg | 76.8 | 62.2 | at least 55 deg | yes |
+| `noise` | noise | 40.6 nV/rtHz | 53.1 | 37.2 | at most 60 nV/rtHz | yes |
+| `offset` | residual | 1.53 uV | 0.03 | 1.40 | at most 50 uV | yes |
+| `offset_mismatch` | residual | worst 65.8 uV of 8 (8.95 to 65.8) | | | at most 50 uV | no, 2 samples over |
+| `ripple` | residual | 0.59 uVrms | 0.74 | 0.51 | at most 50 uVrms | yes |
+| `ripple_mismatch` | residual | worst 27.1 uVrms of 8 | | | at most 50 uVrms | yes |
+| `glitch_improvement` | glitch | 23.1 dB (off 51.2 mV, on 3.59 mV) | 23.8 | 23.2 | at least 14 dB | yes |
+| `pm_gm1` | pm | 67.1 deg | 73.3 | 59.2 | at least 55 deg | yes |
+| `pm_gm2` | pm | 72.7 deg | 80.0 | 66.0 | at least 55 deg | yes |
 | `startup` | startup | 5.39 us | 6.33 | 4.49 | at most 50 us | yes |
 | `imd` | model | -82.0 dBc | -73.4 | -86.5 | at most -80 dBc | no, at ss_cold |
-| `imd_improvement` | model | 31.2 dB | 25.8 | 32.9 | at least 14 dB | yes |
-| `model_agreement` | glitch | 0.24 dB | 1.94 | 0.57 | at most 3 dB | yes |
+| `imd_improvement` | model | 31.7 dB | 26.1 | 33.4 | at least 14 dB | yes |
+| `model_agreement` | glitch | 0.004 dB | 1.95 | 2.30 | at most 3 dB | yes |
 | `logic_bench`, `logic_reset` | logic | 0 failures, 0 unknown outputs | | | 0 | yes |
 | `flow_violations`, `flow_slack_slow`, `flow_slack_fast` | flow | 0 violations, 1.43 ns slow, 0.32 ns fast | | | 0, at least 0 ns | yes |
 
-The model rows are from the model bench and from `model/glitch_gap.py` in the glitch bench's post, in the same run. Their block simulations use the extracted Gm1, and the model is compared with the transistors on the glitch improvement. The model takes eps from 8 fixed-seed samples of the Gm2 block at each corner, and at ss_cold the worst of them (-3.74 %) takes the tone over the limit. `doc/model.md` has every term, and the failure notes the three attempts. The logic and flow rows come from the RTL in Icarus and from the routed sky130_fd_sc_hd layout, in the same run. The 16-sample residual set and the 8-sample glitch set of `make sweeps` are in `doc/sweeps.md`: the offset is over 50 uV in 4 of 16 samples (worst 77.7 uV), and the glitch improvement is 18.8 dB at worst.
+The model rows are from the model bench and from `model/glitch_gap.py` in the glitch bench's post, in the same run. Their block simulations use the extracted Gm1, and the model is compared with the transistors on the glitch improvement. The model takes eps from 8 fixed-seed samples of the Gm2 block at each corner, and at ss_cold the worst of them (-3.74 %) takes the tone over the limit. `doc/model.md` has every term, and the failure notes the three attempts. The logic and flow rows come from the RTL in Icarus and from the routed sky130_fd_sc_hd layout, in the same run. The pm rows are the worst of the four held states of each holder, and the datasheet lists every state. The 16-sample residual set and the 8-sample glitch set of `make sweeps` in `doc/sweeps.md` were run before Rz was changed and have not been run since. There the offset is over 50 uV in 4 of 16 samples (worst 77.7 uV), and the glitch improvement is 18.8 dB at worst.
 
 Rows of our own, each kept for a case of the design review:
 
@@ -45,9 +45,9 @@ Rows of our own, each kept for a case of the design review:
 | `rrl_range` | rrl_block | 17.9 uV | 23.3 | 15.8 | at most 50 uV |
 | `gm2_core_settle` | gm2_block | 4150 ns | 4123 | 3570 | at most 4297 ns |
 | `gm2_window_gm` | gm2_block | 99.7 % | 98.1 | 99.9 | at least 95 % |
-| `cm_step_ripple` | rrl_cmstep | worst 24.7 uVrms of 2 | | | at most 50 uVrms |
+| `cm_step_ripple` | rrl_cmstep | worst 24.2 uVrms of 2 | | | at most 50 uVrms |
 
-Gm1 alone is signed off by `signoff run signoff/texfill_gm1.toml`: DRC and LVS of the drawn block and the row `gm1_gain` on its extracted netlist, which ended SIGNOFF PASS with A1 from 91.3 dB (ff_hot) to 93.9 dB. `signoff/pending` lists every row above that is missed, with its reason, and the open design items. The whole of `.ci/run` on that clean clone with an empty HOME took 3542 s (59 min) on 8 cores. That is well over the 30 minutes we aim for, because a glitch run takes 33 to 41 minutes on one core, and its post then runs the model's block simulations for about 5 minutes. The main run ended SIGNOFF OPEN with 23 of 25 rows met and the two misses (`offset_mismatch`, `imd`) in `signoff/pending`, and the three planted faults of that configuration were caught. Only a last line of SIGNOFF PASS is signed off, and the whole amplifier ends SIGNOFF OPEN.
+Gm1 alone is signed off by `signoff run signoff/texfill_gm1.toml`: DRC and LVS of the drawn block and the row `gm1_gain` on its extracted netlist, which ended SIGNOFF PASS with A1 from 91.3 dB (ff_hot) to 93.9 dB. `signoff/pending` lists every row above that is missed, with its reason, and the open design items. The whole of `.ci/run` on that clean clone with an empty HOME took 4292 s (72 min) on 8 cores. That is well over the 30 minutes we aim for, because a glitch run takes 35 to 40 minutes on one core, and its post then runs the model's block simulations for about 6 minutes. The main run ended SIGNOFF OPEN with 23 of 25 rows met and the two misses (`offset_mismatch`, `imd`) in `signoff/pending`, and the three planted faults of that configuration were caught. Only a last line of SIGNOFF PASS is signed off, and the whole amplifier ends SIGNOFF OPEN.
 
 ## Set-up
 

@@ -74,28 +74,45 @@ The fill-in duty cycle is 2 T of 64 T (3.1 %), and `bias_en` is high for 13 T of
 
 ## Electrical characteristics
 
-Every figure below is from ngspice in one whole sign-off run, `signoff run signoff/texfill.toml`, of commit 8ea210a on a clean clone, the run that the README's results table reports. In every whole-circuit bench Gm1 is simulated from its drawn layout with extracted capacitance (kind "extracted" below), and the other blocks from their netlists with estimated wire loads. The mismatch rows take 8 fixed-seed samples at tt. The noise figure is an estimate from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. The model rows are from the model bench and `model/glitch_gap.py` with the model of commit 48a55f0, whose block simulations use the extracted Gm1.
+Every figure below is from ngspice in one whole sign-off run, `signoff run signoff/texfill.toml`, of commit fed2176 on a clean clone, the run that the README's results table reports. In every whole-circuit bench Gm1 is simulated from its drawn layout with extracted capacitance (kind "extracted" below), and the other blocks from their netlists with estimated wire loads. The mismatch rows take 8 fixed-seed samples at tt. The noise figure is an estimate from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. The model rows are from the model bench and `model/glitch_gap.py` in the same run, whose block simulations use the extracted Gm1.
 
 | Row | Bench | tt | ss_cold | ff_hot | Limit | Met | Kind |
 |---|---|---|---|---|---|---|---|
-| Buffer error, 1 kHz 0.2 V peak (`buffer_typical`, `buffer`) | buffer | 214.7 uVrms | 293.9 uVrms | 174.4 uVrms | at most 500 uVrms | yes | extracted |
+| Buffer error, 1 kHz 0.2 V peak (`buffer_typical`, `buffer`) | buffer | 215.1 uVrms | 294.4 uVrms | 174.9 uVrms | at most 500 uVrms | yes | extracted |
 | Supply current (`supply_current`) | buffer | 39.9 uA | | | at most 50 uA at tt | yes | extracted |
-| Input-referred noise at 100 kHz (`noise`) | noise | 40.6 nV/rtHz | 53.1 nV/rtHz | 37.1 nV/rtHz | at most 60 nV/rtHz | yes | estimate (.noise), extracted |
-| Residual offset, nominal (`offset`) | residual | 1.55 uV | 0.06 uV | 1.40 uV | at most 50 uV | yes | extracted |
-| Residual offset, worst of 8 (`offset_mismatch`) | residual | 65.7 uV (8.96 to 65.7) | | | at most 50 uV | no, 2 samples over | extracted |
-| Ripple at FCH, nominal (`ripple`) | residual | 0.60 uVrms | 0.72 uVrms | 0.48 uVrms | at most 50 uVrms | yes | extracted |
-| Ripple at FCH, worst of 8 (`ripple_mismatch`) | residual | 27.4 uVrms | | | at most 50 uVrms | yes | extracted |
-| Glitch improvement (`glitch_improvement`) | glitch | 21.9 dB (off 44.2 mV, on 3.56 mV) | 23.4 dB | 21.3 dB | at least 14 dB | yes | extracted |
-| Phase margin, Gm1 holding (`pm_gm1`) | pm | 65.0 deg | 71.4 deg | 58.0 deg | at least 55 deg | yes | extracted |
-| Phase margin, Gm2 holding (`pm_gm2`) | pm | 68.7 deg | 76.8 deg | 62.2 deg | at least 55 deg | yes | extracted |
+| Input-referred noise at 100 kHz (`noise`) | noise | 40.6 nV/rtHz | 53.1 nV/rtHz | 37.2 nV/rtHz | at most 60 nV/rtHz | yes | estimate (.noise), extracted |
+| Residual offset, nominal (`offset`) | residual | 1.53 uV | 0.03 uV | 1.40 uV | at most 50 uV | yes | extracted |
+| Residual offset, worst of 8 (`offset_mismatch`) | residual | 65.8 uV (8.95 to 65.8) | | | at most 50 uV | no, 2 samples over | extracted |
+| Ripple at FCH, nominal (`ripple`) | residual | 0.59 uVrms | 0.74 uVrms | 0.51 uVrms | at most 50 uVrms | yes | extracted |
+| Ripple at FCH, worst of 8 (`ripple_mismatch`) | residual | 27.1 uVrms | | | at most 50 uVrms | yes | extracted |
+| Glitch improvement (`glitch_improvement`) | glitch | 23.1 dB (off 51.2 mV, on 3.59 mV) | 23.8 dB | 23.2 dB | at least 14 dB | yes | extracted |
+| Phase margin, Gm1 holding (`pm_gm1`) | pm | 67.1 deg | 73.3 deg | 59.2 deg | at least 55 deg | yes | extracted |
+| Phase margin, Gm2 holding (`pm_gm2`) | pm | 72.7 deg | 80.0 deg | 66.0 deg | at least 55 deg | yes | extracted |
 | Bias start-up (`startup`) | startup | 5.39 us | 6.33 us | 4.49 us | at most 50 us | yes | extracted |
-| Tone at 4FCH-Fin, fill-in on (`imd`) | model | -82.0 dBc | -73.4 | -86.5 | at most -80 dBc | no, at ss_cold | model (48a55f0) |
-| Tone at 4FCH-Fin, below fill-in off (`imd_improvement`) | model | 31.2 dB | 25.8 | 32.9 | at least 14 dB | yes | model (48a55f0) |
-| Model against the transistors' glitch improvement (`model_agreement`) | glitch, model | 0.24 dB | 1.94 | 0.57 | within 3 dB | yes | model (48a55f0) against the extracted run |
+| Tone at 4FCH-Fin, fill-in on (`imd`) | model | -82.0 dBc | -73.4 | -86.5 | at most -80 dBc | no, at ss_cold | model |
+| Tone at 4FCH-Fin, below fill-in off (`imd_improvement`) | model | 31.7 dB | 26.1 | 33.4 | at least 14 dB | yes | model |
+| Model against the transistors' glitch improvement (`model_agreement`) | glitch, model | 0.004 dB | 1.95 | 2.30 | within 3 dB | yes | model against the extracted run |
 
-The stretch rows gate nothing. The residual offset's stretch (`offset_stretch`, at most 10 uV worst of 8) is missed at 65.7 uV in the same run, and the model's stretch (`imd_stretch`, at most -95 dBc) is missed at every corner (-82.0, -73.4 and -86.5 dBc). The offset with mismatch misses its row because Gm2's own offset reaches the output for the 3.1 % of the time that Gm2 holds `vm`. The failure notes keep the three attempts at it under Gm2 offset nulling.
+The stretch rows gate nothing. The residual offset's stretch (`offset_stretch`, at most 10 uV worst of 8) is missed at 65.8 uV in the same run, and the model's stretch (`imd_stretch`, at most -95 dBc) is missed at every corner (-82.0, -73.4 and -86.5 dBc). The offset with mismatch misses its row because Gm2's own offset reaches the output for the 3.1 % of the time that Gm2 holds `vm`. The failure notes keep the three attempts at it under Gm2 offset nulling.
 
-The larger fixed-seed sets that CI does not run (16 residual samples and 8 glitch samples at tt) are recorded with their commands in the Long sweeps record, which `make sweeps` writes.
+### Stability
+
+The pm bench breaks the loop in the wire from `out` to `inn` of the unity-gain buffer with 10 pF and takes the loop gain by double injection, a series voltage and a shunt current at the break combined by Middlebrook's formula. The controls are held as inside a chop half-period, with the ripple loop's integrator in reset. The rows `pm_gm1` and `pm_gm2` take the worst of each holder's four states. Phase 2 has less margin than phase 1 with Gm1 holding, because the drawn mirror chopper couples its diode side to its output more in phase 2 (see the Gm1 layout below). The figures are from the same run (Gm1 extracted).
+
+| Holding the loop, controls | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gm1, phi1 held | 68.4 deg | 74.8 deg | 60.8 deg |
+| Gm1, phi2 held | 67.2 deg | 73.3 deg | 59.2 deg |
+| Gm1, phi1 held, `rrl_fast` high | 68.4 deg | 74.7 deg | 60.7 deg |
+| Gm1, phi2 held, `rrl_fast` high | 67.1 deg | 73.3 deg | 59.2 deg |
+| Gm2, phi1 held | 72.7 deg | 80.1 deg | 66.0 deg |
+| Gm2, phi2 held | 72.7 deg | 80.1 deg | 66.0 deg |
+| Gm2, phi1 held, `rrl_fast` high | 72.7 deg | 80.0 deg | 66.0 deg |
+| Gm2, phi2 held, `rrl_fast` high | 72.7 deg | 80.1 deg | 66.0 deg |
+| Unity-gain frequency, Gm1, phi2 held | 0.99 MHz | 0.71 MHz | 1.44 MHz |
+| Highest loop gain past 3 x the unity crossing, Gm1 and Gm2 | -9.5 dB | -9.7 dB | -9.8 dB |
+
+The larger fixed-seed sets that CI does not run (16 residual samples and 8 glitch samples at tt) are recorded with their commands in the Long sweeps record, which `make sweeps` writes. They were run before Rz was changed and have not been run since.
 
 ## Supply current
 
@@ -121,23 +138,23 @@ The measured current is 2.4 uA over the budget. One known part of that is Gm2 at
 
 ![Output at a chop transition with fill-in off and on](img/datasheet_glitch.png)
 
-The glitch bench drives two copies of the amplifier, one with fill-in off and one with it on, from a 79 kHz, 0.2 V peak tone through 1 kOhm into 10 pF. The plot shows each output less the least-squares fit of DC and the tone's first three harmonics, which the glitch measure removes, at the transition of the largest fill-off glitch. With fill-in off the output leaves the tone at the break and peaks just after the make (44.2 mV). With fill-in on Gm2 holds `vm` through the window, and what is left (3.56 mV at its largest, 3.41 mV at this transition) comes at the make, from the input chopper's charge on the 10 pF load, which Gm2 cannot fill in. The run is the nominal tt run of the glitch set in the Long sweeps record (`signoff sim signoff/texfill.toml glitch --corner tt --samples 8 -j 4`, commit 8a2a53f, Gm1 extracted), and its figures equal those of the sign-off run above.
+The glitch bench drives two copies of the amplifier, one with fill-in off and one with it on, from a 79 kHz, 0.2 V peak tone through 1 kOhm into 10 pF. The plot shows each output less the least-squares fit of DC and the tone's first three harmonics, which the glitch measure removes, at the transition of the largest fill-off glitch. With fill-in off the output leaves the tone at the break and peaks just after the make (51.2 mV). With fill-in on Gm2 holds `vm` through the window, and what is left (3.59 mV at its largest, 3.43 mV at this transition) comes at the make, from the input chopper's charge on the 10 pF load, which Gm2 cannot fill in. The run is the glitch bench's tt run in the sign-off run of commit fed2176 above (Gm1 extracted).
 
 ### Input-referred noise
 
 ![Input-referred noise density at tt](img/datasheet_noise.png)
 
-The density is an estimate from `.noise` on the amplifier as a unity-gain buffer with the choppers held in one phase, fill-in off and the ripple loop in its normal mode with its integrator reset, because ngspice has no periodic noise analysis. The flicker noise below about 10 kHz is therefore that of the held amplifier. In operation chopping moves it up to FCH and its odd harmonics, which this estimate cannot show. At 100 kHz the density is 40.6 nV/rtHz, the noise row's figure. `make datasheet` runs the noise bench (`signoff sim signoff/texfill.toml noise --corner tt --samples 0 -j 1`, Gm1 extracted) and then the bench's own deck again with a sweep from 10 Hz to 10 MHz in place of its single point, and the plot script checks that the sweep agrees with the bench at 100 kHz. The plot stops at 1 MHz, above which the buffer's loop gain is gone. The noise run behind the plot was made at commit acd8b46.
+The density is an estimate from `.noise` on the amplifier as a unity-gain buffer with the choppers held in one phase, fill-in off and the ripple loop in its normal mode with its integrator reset, because ngspice has no periodic noise analysis. The flicker noise below about 10 kHz is therefore that of the held amplifier. In operation chopping moves it up to FCH and its odd harmonics, which this estimate cannot show. At 100 kHz the density is 40.6 nV/rtHz, the noise row's figure. `make datasheet` runs the noise bench (`signoff sim signoff/texfill.toml noise --corner tt --samples 0 -j 1`, Gm1 extracted) and then the bench's own deck again with a sweep from 10 Hz to 10 MHz in place of its single point, and the plot script checks that the sweep agrees with the bench at 100 kHz. The plot stops at 1 MHz, above which the buffer's loop gain is gone. The noise run behind the plot was made at commit fed2176.
 
 ### Offset and ripple with mismatch
 
-![Offset and ripple of 16 fixed-seed samples at tt](img/datasheet_mismatch.png)
+![Offset and ripple of 8 fixed-seed samples at tt](img/datasheet_mismatch.png)
 
-The residual bench holds the buffer's input at 0.6 V through 1 kOhm for 0.6 ms, and the offset and the ripple at FCH are taken over the last four chop periods. This set has 16 fixed-seed samples at tt (`signoff sim signoff/texfill.toml residual --corner tt --samples 16 -j 3`, commit acd8b46, Gm1 extracted), twice the set of the sign-off run, and its first 8 samples equal that run's. The offset is 77.7 uV at its worst (sample 15) and 4 of 16 samples are over 50 uV. The ripple is 27.4 uVrms at its worst. In the worst sample the error moves by several millivolts inside every fill-in window, where Gm2's own offset holds the output, and that is where the offset comes from.
+The residual bench holds the buffer's input at 0.6 V through 1 kOhm for 0.6 ms, and the offset and the ripple at FCH are taken over the last four chop periods. The plot shows the 8 fixed-seed samples at tt of the sign-off run of commit fed2176 above (Gm1 extracted). The offset is 65.8 uV at its worst (sample 1) and 2 of 8 samples are over 50 uV. The ripple is 27.1 uVrms at its worst. In the worst sample the output sits at 1.57 mV on average inside the fill-in windows, where Gm2's own offset holds it, and that is where the offset comes from. The 16-sample set of the Long sweeps record was run before Rz was changed (worst 77.7 uV, 4 of 16 over 50 uV).
 
 ### Model spectrum
 
-The model's spectrum of the output error for the 79 kHz, 0.2 V peak tone at tt, over 1000 tone periods, with fill-in off and on (`make sweeps ITEMS=spectra` on commit 67e10cc, model with Gm1 extracted). The tone at 4FCH-Fin is -50.8 dBc with fill-in off and -82.0 dBc with it on. The floor is the white noise density from `.noise` (an estimate) spread over the record's bins. `doc/sweeps.md` also holds the 39 kHz tone.
+The model's spectrum of the output error for the 79 kHz, 0.2 V peak tone at tt, over 1000 tone periods, with fill-in off and on (`make sweeps ITEMS=spectra` on commit 67e10cc, before Rz was changed, model with Gm1 extracted). The tone at 4FCH-Fin is -50.8 dBc with fill-in off and -82.0 dBc with it on. The floor is the white noise density from `.noise` (an estimate) spread over the record's bins. `doc/sweeps.md` also holds the 39 kHz tone.
 
 ![Model spectrum near 4FCH-Fin with fill-in off and on](img/datasheet_spectrum.png)
 
