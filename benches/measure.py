@@ -24,7 +24,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, width, kind, points):
+def read_table(path, width, kind, points, least=16):
     """The rows of a wrdata file as an array, each `width` numbers wide."""
     path = Path(path)
     if not path.is_file():
@@ -40,7 +40,7 @@ def read_table(path, width, kind, points):
             rows.append([float(word) for word in words])
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in '{line.strip()[:60]}'") from None
-    if len(rows) < 16:
+    if len(rows) < least:
         raise MeasureError(f"{path}: only {len(rows)} {points}")
     return np.array(rows)
 
@@ -175,6 +175,27 @@ def unity_margin(frequency, loop):
     return f_unity, 180 + phase, float(np.max(gain_db[beyond]))
 
 
+PM_CONTROLS = ("phi1", "phi2", "fill", "bias_en", "rrl_fast")
+
+
+def check_controls(path, holder, case):
+    """The operating point of a pm case must hold the controls that its name says, so that a
+    parameter the deck failed to change cannot pass as another case."""
+    table = read_table(path, 2 * (1 + len(PM_CONTROLS)), "operating point", "rows", least=1)
+    if len(table) != 1:
+        raise MeasureError(f"{path}: {len(table)} rows where one operating point was expected")
+    vdd = table[0, 1]
+    if not vdd > 1:
+        raise MeasureError(f"{path}: vdd is {vdd:.3g} V")
+    phase_two = case.startswith("phi2")
+    wanted = {"phi1": not phase_two, "phi2": phase_two, "fill": holder == "gm2", "bias_en": holder == "gm2",
+              "rrl_fast": case.endswith("_fast")}
+    for index, control in enumerate(PM_CONTROLS, 1):
+        level = table[0, 2 * index + 1]
+        if abs(level - wanted[control] * vdd) > 0.01 * vdd:
+            raise MeasureError(f"{path}: {control} is {level:.3g} V, not {'high' if wanted[control] else 'low'} as in {holder}_{case}")
+
+
 def pm(folder):
     figures = {}
     for holder in PM_HOLDERS:
@@ -182,6 +203,7 @@ def pm(folder):
         peaks = []
         for case in PM_CASES:
             name = f"{holder}_{case}"
+            check_controls(folder / f"pm_{name}_controls.txt", holder, case)
             frequency, (out_voltage, inn_voltage) = read_complex(folder / f"pm_{name}_voltage.txt", 2)
             current_frequency, (break_current,) = read_complex(folder / f"pm_{name}_current.txt", 1)
             if len(current_frequency) != len(frequency) or not np.allclose(current_frequency, frequency, rtol=1e-9):

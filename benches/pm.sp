@@ -4,8 +4,8 @@ texfill phase margin in unity gain by double injection, both chop phases, Gm1 th
 * HELD CONTROLS
 * A small-signal analysis has no clock, so each case holds the controls as they stand inside
 * a chop half-period: one phase, Gm1 holding with fill low or Gm2 with fill and bias_en high,
-* the ripple loop in normal or fast mode. The ripple loop's integrator is held in reset,
-* because without its clock it has no operating point of its own.
+* the ripple loop in normal or fast mode. The ripple loop's integrator is held in reset, so
+* that its level is set without the clock. Released, it moves the margins by 0.05 deg at ff_hot.
 * holder 1 is Gm1 and holder 2 is Gm2.
 .param holder=1 phase=1 fast=0
 Vphi1 phi1 0 {(2 - phase) * vdd}
@@ -46,6 +46,9 @@ foreach holder 1 2
       alterparam vinject=1
       alterparam iinject=0
       reset
+      * The operating point shows that the case's controls really changed.
+      op
+      wrdata pm_{$case}_controls.txt v(vdd) v(phi1) v(phi2) v(fill) v(bias_en) v(rrl_fast)
       ac dec 50 1k 100meg
       wrdata pm_{$case}_voltage.txt v(out) v(inn)
 

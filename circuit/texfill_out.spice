@@ -49,7 +49,7 @@ XMN19 out ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 XMN20 out ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
-XRZ vm cz vss sky130_fd_pr__res_high_po w=1.41 l=35.7 $ 8.5 kOhm with its heads, (1 + CL/Cc)/gm_out at tt, puts the zero on the output pole
+XRZ vm cz vss sky130_fd_pr__res_high_po w=1.41 l=35.7 $ 8.5 kOhm with its heads, near (1 + CL/Cc)/gm_out = 8.3 kOhm at tt, puts the zero near the output pole
 XCC1 cz out sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ four 1.5 pF plates make Cc = 6 pF
 XCC2 cz out sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 XCC3 cz out sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2

@@ -60,7 +60,7 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
      - medium
      - Output pole above 3.5 x GBW at ff_hot, 62 degrees at tt with the doublet, folding and switch poles.
      - pm bench at every corner, and once at ff, 85 C, 1.7 V.
-     - Run. pm with Gm1 holding in the whole sign-off run (extracted Gm1, worse phase): 67.1 deg at tt, 73.3 at ss_cold, 59.2 at ff_hot. At ff, 85 C, 1.7 V (``pm`` at the crossing corner, extracted Gm1) 59.1 deg with Gm1 and 66.2 deg with Gm2, and the highest loop gain past 3 x the unity crossing is -10.4 dB. The mirror pole fell from 13.0 to 9.6 MHz with extraction (row 20), and Rz now puts its zero on the output pole (row 29).
+     - Run. pm with Gm1 holding in the whole sign-off run (extracted Gm1, worse phase): 67.1 deg at tt, 73.3 at ss_cold, 59.2 at ff_hot. At ff, 85 C, 1.7 V (``pm`` at the crossing corner, extracted Gm1) 59.1 deg with Gm1 and 66.2 deg with Gm2, and the highest loop gain past 3 x the unity crossing is -10.4 dB. The mirror pole fell from 13.0 to 9.6 MHz with extraction (row 20), and Rz now puts its zero near the output pole (row 29).
    * - 9
      - Every clock edge is a breakpoint of the analog solver, so a whole-circuit run may cost several times the estimate and the mismatch sets would push CI past 30 minutes.
      - medium
@@ -184,7 +184,7 @@ The plan was reviewed three times: before any design work (rows 1 to 11), after 
    * - 29
      - pm_gm1 was 53.9 deg at ff_hot with phi2 held, which voltage injection alone read 2.5 deg high.
      - high
-     - Double injection in both phases and modes, Rz on the output pole.
+     - Double injection in both phases and modes, Rz's zero near the output pole.
      - ``pm`` at every corner.
      - Fixed. 59.2 deg at ff_hot (extracted Gm1).
    * - C1

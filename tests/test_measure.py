@@ -182,7 +182,21 @@ def write_complex(path, frequency, *signals):
             handle.write(" ".join(f"{point:.12e} {signal[index].real:.12e} {signal[index].imag:.12e}" for signal in signals) + "\n")
 
 
+def write_controls(folder, name, levels):
+    vdd = 1.8
+    values = [vdd] + [vdd * level for level in levels]
+    (folder / f"pm_{name}_controls.txt").write_text(" ".join(f"{vdd:.8e} {value:.8e}" for value in values) + "\n")
+
+
+def controls_of(name):
+    """phi1, phi2, fill, bias_en and rrl_fast as the pm bench holds them for a case."""
+    phase_two = "_phi2" in name
+    gm2 = name.startswith("gm2")
+    return [not phase_two, phase_two, gm2, gm2, name.endswith("_fast")]
+
+
 def write_pm_case(folder, name, frequency, loop_gain, inn_load_f=10e-12, output_ohm=5e3):
+    write_controls(folder, name, controls_of(name))
     s = 2j * math.pi * frequency
     out_voltage, inn_voltage, current = injection_runs(frequency, loop_gain(frequency), 1 / (s * inn_load_f), output_ohm)
     write_complex(folder / f"pm_{name}_voltage.txt", frequency, out_voltage, inn_voltage)
@@ -264,6 +278,27 @@ def test_pm_with_swapped_voltages_fails(tmp_path):
     rows = [line.split() for line in path.read_text().splitlines()]
     path.write_text("\n".join(" ".join(row[:1] + row[4:6] + row[3:4] + row[1:3]) for row in rows) + "\n")
     with pytest.raises(measure.MeasureError, match="series source"):
+        measure.pm(tmp_path)
+
+
+def test_pm_with_the_phase_not_changed_fails(tmp_path):
+    write_pm_folder(tmp_path, {})
+    write_controls(tmp_path, "gm1_phi2", controls_of("gm1_phi1"))
+    with pytest.raises(measure.MeasureError, match="phi1 is 1.8 V, not low"):
+        measure.pm(tmp_path)
+
+
+def test_pm_with_the_fast_mode_not_changed_fails(tmp_path):
+    write_pm_folder(tmp_path, {})
+    write_controls(tmp_path, "gm2_phi1_fast", controls_of("gm2_phi1"))
+    with pytest.raises(measure.MeasureError, match="rrl_fast is 0 V, not high"):
+        measure.pm(tmp_path)
+
+
+def test_pm_without_its_operating_point_fails(tmp_path):
+    write_pm_folder(tmp_path, {})
+    (tmp_path / "pm_gm2_phi1_controls.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="no such operating point file"):
         measure.pm(tmp_path)
 
 

@@ -54,7 +54,7 @@ Each failure met while designing texfill, with its cause and the fix. Figures ar
 
 - The pm bench broke the loop with a series voltage alone and read -v(out)/v(inn), with phase 1 held. That ratio is the loop gain only where the impedance into `inn` is far above the output impedance, and at 1.4 MHz the gates of Gm1, Gm2 and Gm3 on `inn` are not. It read 2.5 deg high at ff_hot (57.97 against 55.40 deg with phi1 held, Gm1 extracted). The bench now adds a shunt-current run at the same break and combines the two by Middlebrook's formula, in both chop phases and both ripple-loop modes. It then read 53.9 deg at ff_hot with phi2 held and the ripple loop in fast mode, against the limit of 55.
 - Phase 2 had 1.2 to 1.5 deg less margin than phase 1 at every corner. In the bus the spines of `g` and `nl` lie side by side, and so do those of `pr` and `nr`. The mirror chopper shorts those couplings in phase 1 and turns them into capacitance from its diode side to its output in phase 2 (21.8 fF against 9.3 fF, from Magic's extraction), and the folding chopper does the same to its two sides (35.3 against 8.9 fF). With every extracted capacitance of Gm1 taken out of the netlist the margin at ff_hot was 59.2 deg in both phases.
-- The compensation had little room for the drawn Gm1's capacitance. Rz was about twice 1/gm of the output device, so its zero lay near 7.6 MHz, above the output pole near 4.5 MHz at ff_hot. Rz is now 8.5 kOhm at tt, (1 + CL/Cc)/gm_out, which puts the zero on the output pole there. At ff_hot the worse phase gave 55.8, 57.5 and 59.1 deg with 1.15, 1.3 and 1.45 times the old Rz (pm, Gm1 extracted). With 8.5 kOhm the model's tone at ss_cold stayed at -73.4 dBc and sample 1 of the residual set at 65.8 uV, and the sign-off run of commit fed2176 gives 59.2 deg at ff_hot.
+- The compensation had little room for the drawn Gm1's capacitance. Rz was 5.9 kOhm at tt, about twice 1/gm_out, and its zero lay near 9.2 MHz, twice the output pole near 4.3 MHz. Rz is now 8.5 kOhm at tt, near (1 + CL/Cc)/gm_out, and the zero lies near 4.9 MHz. These zero and pole figures are hand estimates from the output stage's two-port that the model bench extracts at tt in the sign-off run of commit fed2176 (gm_out 332 uS, Cc 6.0 pF, C_vm 0.69 pF, 10.5 pF on out). At ff_hot the worse phase gave 55.8, 57.5 and 59.1 deg with 1.15, 1.3 and 1.45 times the old Rz (pm, Gm1 extracted). With 8.5 kOhm the model's tone at ss_cold stayed at -73.4 dBc and sample 1 of the residual set at 65.8 uV, and the sign-off run of commit fed2176 gives 59.2 deg at ff_hot.
 - A layout that mirrors the swapped nets was tried and not taken. Each channel and the bus held one member of every pair that a chopper swaps at one end and its partner at the other, with the fixed nets between them behind supply tracks, the switch fingers alternated, and the mirror and cascodes moved to the bus end of their row. The phases then differed by 0.3 deg, `g` fell from 80 to 60 fF, and pm_gm1 at ff_hot was 55.2 deg with the old Rz and 60.5 deg with the new one. With the new Rz the model's tone at ss_cold fell from -73.4 to -76.4 dBc. But the worst residual sample at tt rose from 65.7 to 73.8 uV (sample 1), more than a tenth over the listed miss, so the layout was left out. Magic lists the redrawn Gm1's devices in another order, so each fixed seed hands its draws to other devices. With the extracted devices put back in the old order, sample 1 of the redrawn Gm1 gave 66.1 uV, so nearly all of the rise comes from the draw.
 
 ## Gm2 offset nulling

@@ -90,4 +90,4 @@ The glitch agreement was run with `python3 model/glitch_gap.py --folder F` on co
 | gap_db | 0.24 dB | 1.94 dB | 0.57 dB |
 | Run time on one core | 5.0 min | 5.8 min | 4.6 min |
 
-`model_agreement` is therefore met at every corner. Both tables are from before Rz was changed. In the sign-off run of commit fed2176, with Rz at 8.5 kOhm, the model's tone with fill-in on is the same (-82.0, -73.4 and -86.5 dBc), the improvement is 31.7, 26.1 and 33.4 dB, the transistors' glitch is 51.2 / 3.59, 46.6 / 3.00 and 55.9 / 3.85 mV against the model's 64.0 / 4.48, 46.5 / 3.75 and 62.2 / 5.58 mV, and gap_db is 0.004, 1.95 and 2.30 dB. The waveform details below were read before the change. The agreement of the peaks hides two misses. The transistors' fill-off glitch is near 44 mV at one zero crossing of the tone and near 25 mV at the other, and the model does not show that difference, so at ss_cold its largest glitch comes from the other zero crossing. The model's fill-on glitch at ff_hot is set by the input chopper's charge, which is about twice the transistors' there.
+`model_agreement` is therefore met at every corner. Both tables are from before Rz was changed. In the sign-off run of commit fed2176, with Rz at 8.5 kOhm, the model's tone with fill-in on is the same (-82.0, -73.4 and -86.5 dBc), the improvement is 31.7, 26.1 and 33.4 dB, the transistors' glitch (Gm1 extracted) is 51.2 / 3.59, 46.6 / 3.00 and 55.9 / 3.85 mV against the model's 64.0 / 4.48, 46.5 / 3.75 and 62.2 / 5.58 mV, and gap_db is 0.004, 1.95 and 2.30 dB. The waveform details below were read before the change. The agreement of the peaks hides two misses. The transistors' fill-off glitch is near 44 mV at one zero crossing of the tone and near 25 mV at the other, and the model does not show that difference, so at ss_cold its largest glitch comes from the other zero crossing. The model's fill-on glitch at ff_hot is set by the input chopper's charge, which is about twice the transistors' there.
