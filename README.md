@@ -14,7 +14,7 @@ texfill is a chopper-stabilised amplifier for SKY130 built on the relaxed fill-i
 
 ## Results
 
-Every figure below is from one whole sign-off run, `signoff run signoff/texfill.toml`, of commit fed2176 in `.ci/run` on a clean clone with an empty HOME. Gm1 is simulated from its drawn layout with extracted capacitance, and the other blocks from their netlists (kit transistors with estimated wire loads). The corners are tt (1.8 V, 27 C, 0.6 V common mode), ss_cold (1.7 V, -40 C, 0.8 V) and ff_hot (1.9 V, 85 C, 0.4 V), and the mismatch rows take 8 fixed-seed samples at tt. The noise figure is from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. The model's rows below the table say where they come from.
+Every figure below is from one whole sign-off run, `signoff run signoff/texfill.toml`, of commit fed2176 in `.ci/run` on a clean clone with an empty HOME. Gm1 is simulated from its drawn layout with extracted capacitance, and the other blocks from their netlists (kit transistors with estimated wire loads). The corners are tt (1.8 V, 27 C, 0.6 V common mode), ss_cold (1.7 V, -40 C, 0.8 V) and ff_hot (1.9 V, 85 C, 0.4 V), and the mismatch rows take 8 fixed-seed samples at tt. The noise figure is from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. The model's rows below the table say where they come from. The glitch bench reads its outputs on the 10 ns grid of its transient, which does not resolve the spike at the make (a few ns wide), so the fill-on peaks read low and the glitch improvements high. The transistors' figures in the glitch agreement are read the same way.
 
 | Row | Bench | tt | ss_cold | ff_hot | Limit | Met |
 |---|---|---|---|---|---|---|

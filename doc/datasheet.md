@@ -74,7 +74,7 @@ The fill-in duty cycle is 2 T of 64 T (3.1 %), and `bias_en` is high for 13 T of
 
 ## Electrical characteristics
 
-Every figure below is from ngspice in one whole sign-off run, `signoff run signoff/texfill.toml`, of commit fed2176 on a clean clone, the run that the README's results table reports. In every whole-circuit bench Gm1 is simulated from its drawn layout with extracted capacitance (kind "extracted" below), and the other blocks from their netlists with estimated wire loads. The mismatch rows take 8 fixed-seed samples at tt. The noise figure is an estimate from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. The model rows are from the model bench and `model/glitch_gap.py` in the same run, whose block simulations use the extracted Gm1.
+Every figure below is from ngspice in one whole sign-off run, `signoff run signoff/texfill.toml`, of commit fed2176 on a clean clone, the run that the README's results table reports. In every whole-circuit bench Gm1 is simulated from its drawn layout with extracted capacitance (kind "extracted" below), and the other blocks from their netlists with estimated wire loads. The mismatch rows take 8 fixed-seed samples at tt. The noise figure is an estimate from `.noise` with the choppers held in one phase, because ngspice has no periodic noise analysis. The model rows are from the model bench and `model/glitch_gap.py` in the same run, whose block simulations use the extracted Gm1. The glitch bench reads its outputs on the 10 ns grid of its transient, which does not resolve the spike at the make (a few ns wide), so the fill-on peaks read low and the glitch improvements high. The transistors' figures in the glitch agreement are read the same way.
 
 | Row | Bench | tt | ss_cold | ff_hot | Limit | Met | Kind |
 |---|---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ The measured current is 2.4 uA over the budget. One known part of that is Gm2 at
 
 ![Output at a chop transition with fill-in off and on](img/datasheet_glitch.png)
 
-The glitch bench drives two copies of the amplifier, one with fill-in off and one with it on, from a 79 kHz, 0.2 V peak tone through 1 kOhm into 10 pF. The plot shows each output less the least-squares fit of DC and the tone's first three harmonics, which the glitch measure removes, at the transition of the largest fill-off glitch. With fill-in off the output leaves the tone at the break and peaks just after the make (51.2 mV). With fill-in on Gm2 holds `vm` through the window, and what is left (3.59 mV at its largest, 3.43 mV at this transition) comes at the make, from the input chopper's charge on the 10 pF load, which Gm2 cannot fill in. The run is the glitch bench's tt run in the sign-off run of commit fed2176 above (Gm1 extracted).
+The glitch bench drives two copies of the amplifier, one with fill-in off and one with it on, from a 79 kHz, 0.2 V peak tone through 1 kOhm into 10 pF. The plot shows each output less the least-squares fit of DC and the tone's first three harmonics, which the glitch measure removes, at the transition of the largest fill-off glitch. With fill-in off the output leaves the tone at the break and peaks just after the make (51.2 mV). With fill-in on Gm2 holds `vm` through the window, and what is left (3.59 mV at its largest on the bench's 10 ns grid, 3.43 mV at this transition) comes at the make, from the input chopper's charge on the 10 pF load, which Gm2 cannot fill in. The run is the glitch bench's tt run in the sign-off run of commit fed2176 above (Gm1 extracted).
 
 ### Input-referred noise
 
